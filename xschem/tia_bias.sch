@@ -59,12 +59,12 @@ C {devices/lab_pin.sym} 920 -530 0 1 {name=l17 sig_type=std_logic lab=pdrain}
 C {devices/lab_pin.sym} 880 -500 0 0 {name=l18 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 920 -500 0 1 {name=l19 sig_type=std_logic lab=vdd}
 T {wide, low vdsat} 1050 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 900 -300 0 0 {name=R2 L=22 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 -300 0 0 {name=R2 L=19 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 -330 0 1 {name=l20 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 900 -270 0 1 {name=l21 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 880 -300 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {23k, its drop kept under
-the cascode |Vt| at fast} 1050 -320 0 0 0.2 0.2 {}
+T {20k, its drop splits the ff margin
+between M3 (res low) and M4 (res high)} 1050 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -100 0 0 {name=M5 L=1 W=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
