@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 1580 700 0 0 {name=l10_G lab=ib}
 C {devices/lab_pin.sym} 1620 730 0 0 {name=l10_S lab=vss}
 C {devices/lab_pin.sym} 1620 700 0 0 {name=l10_B lab=vss}
 T {reference diode: 10 uA from tia_bias} 1660 745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 700 0 0 {name=M10 L=0.5 W=15 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 700 0 0 {name=M10 L=0.7 W=21 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -114,8 +114,8 @@ C {devices/lab_pin.sym} 2320 730 0 0 {name=l11_D lab=cmc}
 C {devices/lab_pin.sym} 2280 700 0 0 {name=l11_G lab=cmc}
 C {devices/lab_pin.sym} 2320 670 0 0 {name=l11_S lab=vdd}
 C {devices/lab_pin.sym} 2320 700 0 0 {name=l11_B lab=vdd}
-T {CM diode 30 uA: half of each OTA CM load} 2360 745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1000 0 0 {name=M11 L=0.5 W=15 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {CM diode 30 uA: half of each OTA CM load, same L so the ratio holds} 2360 745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1000 0 0 {name=M11 L=0.7 W=21 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

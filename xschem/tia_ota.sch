@@ -16,7 +16,7 @@ C {devices/opin.sym} -200 -30 0 0 {name=p5 lab=op_p}
 C {devices/opin.sym} -200 0 0 0 {name=p6 lab=op_m}
 C {devices/ipin.sym} -200 30 0 0 {name=p7 lab=cmc}
 C {devices/iopin.sym} -200 60 0 0 {name=p8 lab=ib}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=M1 L=0.5 W=120 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=M1 L=0.7 W=168 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -24,8 +24,8 @@ C {devices/lab_pin.sym} 220 70 0 0 {name=l0_D lab=n1m}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l0_G lab=inp}
 C {devices/lab_pin.sym} 220 130 0 0 {name=l0_S lab=tail}
 C {devices/lab_pin.sym} 220 100 0 0 {name=l0_B lab=vss}
-T {input pair 120/0.5: gm 2 mS in weak inversion, 60 um2 for flicker and offset} 260 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 100 0 0 {name=M2 L=0.5 W=120 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {input pair 168/0.7: gm 2 mS in weak inversion, 118 um2 for flicker and offset} 260 145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 100 0 0 {name=M2 L=0.7 W=168 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} 880 100 0 0 {name=l1_G lab=inm}
 C {devices/lab_pin.sym} 920 130 0 0 {name=l1_S lab=tail}
 C {devices/lab_pin.sym} 920 100 0 0 {name=l1_B lab=vss}
 T {input pair} 960 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 100 0 0 {name=M3 L=0.5 W=19 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 100 0 0 {name=M3 L=0.7 W=26.6 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -42,8 +42,8 @@ C {devices/lab_pin.sym} 1620 130 0 0 {name=l2_D lab=n1m}
 C {devices/lab_pin.sym} 1580 100 0 0 {name=l2_G lab=pfix}
 C {devices/lab_pin.sym} 1620 70 0 0 {name=l2_S lab=vdd}
 C {devices/lab_pin.sym} 1620 100 0 0 {name=l2_B lab=vdd}
-T {fixed load 38 uA: under half the branch, so the CM loop starts from either rail} 1660 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 100 0 0 {name=M4 L=0.5 W=19 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {fixed load 38 uA: under half the branch, so the CM loop starts from either rail; L 0.7 for offset at the same vdsat} 1660 145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 100 0 0 {name=M4 L=0.7 W=26.6 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 2280 100 0 0 {name=l3_G lab=pfix}
 C {devices/lab_pin.sym} 2320 70 0 0 {name=l3_S lab=vdd}
 C {devices/lab_pin.sym} 2320 100 0 0 {name=l3_B lab=vdd}
 T {fixed load} 2360 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 400 0 0 {name=M5 L=0.5 W=30 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 400 0 0 {name=M5 L=0.7 W=42 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -60,8 +60,8 @@ C {devices/lab_pin.sym} 220 430 0 0 {name=l4_D lab=n1m}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l4_G lab=cmc}
 C {devices/lab_pin.sym} 220 370 0 0 {name=l4_S lab=vdd}
 C {devices/lab_pin.sym} 220 400 0 0 {name=l4_B lab=vdd}
-T {CM load 60 uA: twice the CMFB diode, L 0.5 keeps the mirror pole high} 260 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 400 0 0 {name=M6 L=0.5 W=30 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {CM load 60 uA: twice the CMFB diode, at its L of 0.7} 260 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 400 0 0 {name=M6 L=0.7 W=42 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -133,7 +133,7 @@ C {devices/lab_pin.sym} 180 1000 0 0 {name=l12_G lab=ib}
 C {devices/lab_pin.sym} 220 1030 0 0 {name=l12_S lab=vss}
 C {devices/lab_pin.sym} 220 1000 0 0 {name=l12_B lab=vss}
 T {fixed-load bias 10 uA} 260 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1000 0 0 {name=M14 L=0.5 W=5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1000 0 0 {name=M14 L=0.7 W=7 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -152,11 +152,11 @@ C {devices/lab_pin.sym} 2300 970 0 0 {name=l15_P lab=n1p}
 C {devices/lab_pin.sym} 2300 1030 0 0 {name=l15_M lab=zm}
 C {devices/lab_pin.sym} 2280 1000 0 0 {name=l15_B lab=vss}
 T {nulling resistor} 2360 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1300 0 0 {name=C1 model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1300 0 0 {name=C1 model=cap_mim_m3_1 W=21.92 L=21.92 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 200 1270 0 0 {name=l16_c0 lab=zp}
 C {devices/lab_pin.sym} 200 1330 0 0 {name=l16_c1 lab=op_p}
 T {Miller 1.95 pF: DM loop crosses near 38 MHz} 260 1345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1300 0 0 {name=C2 model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1300 0 0 {name=C2 model=cap_mim_m3_1 W=21.92 L=21.92 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 900 1270 0 0 {name=l17_c0 lab=zm}
 C {devices/lab_pin.sym} 900 1330 0 0 {name=l17_c1 lab=op_m}
 T {Miller} 960 1345 0 0 0.2 0.2 {}
