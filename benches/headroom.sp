@@ -36,13 +36,19 @@ vlow   low_s  0    0
 rlow   low_s  low  50
 
 * ----------------------------------------------------------------------------
-* Device under test and loads
+* Schematic core with the bias tree and DAC
 * ----------------------------------------------------------------------------
 
-xdut   vdd 0 inp inm outp outm outp outm cm ibias en
-+ low low low low low low low low low cmp thule_null_blocks
-cloadp outp 0 2p
-cloadm outm 0 2p
+* The drawn core is extracted for capacitance only, so its operating point is
+* that of the schematic. The schematic blocks are placed here by name because
+* the extracted core renumbers its devices, which @m probes cannot follow.
+xota      vdd 0 inp inm outp outm cmc ib_ota  tia_ota
+xcmfb     vdd 0 outp outm cm cmc ib_cmfb      tia_cmfb
+xfeedback 0 inp inm outp outm                 tia_feedback
+xdac      vdd 0 inp inm low low low low low low low ib_dac en tia_dac
+xbias     vdd 0 ibias en ib_ota ib_cmfb ib_dac tia_bias
+cloadp    outp 0 2p
+cloadm    outm 0 2p
 
 .control
 set num_threads=1
@@ -57,21 +63,21 @@ tran 5n 7u
 * OTA
 let ota_headroom_mv = 1e6
 foreach dev xm1 xm2
-  let margin = 1000 * (@m.xdut.xcore.xota.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xota.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  let margin = 1000 * (@m.xota.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xota.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   echo "ota $dev vds-vdsat $&margin mV"
   if margin < ota_headroom_mv
     let ota_headroom_mv = margin
   end
 end
 foreach dev xm3 xm4 xm5 xm6 xm7 xm8 xm14
-  let margin = 1000 * (@m.xdut.xcore.xota.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcore.xota.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let margin = 1000 * (@m.xota.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xota.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   echo "ota $dev vds-vdsat $&margin mV"
   if margin < ota_headroom_mv
     let ota_headroom_mv = margin
   end
 end
 foreach dev xm9 xm10 xm11 xm12 xm13
-  let margin = 1000 * (@m.xdut.xcore.xota.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xota.{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
+  let margin = 1000 * (@m.xota.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xota.{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
   echo "ota $dev vds-vdsat $&margin mV"
   if margin < ota_headroom_mv
     let ota_headroom_mv = margin
@@ -81,21 +87,21 @@ end
 * CMFB
 let cmfb_headroom_mv = 1e6
 foreach dev xm1 xm2 xm3 xm4
-  let margin = 1000 * (@m.xdut.xcore.xcmfb.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xcmfb.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  let margin = 1000 * (@m.xcmfb.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcmfb.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
   echo "cmfb $dev vds-vdsat $&margin mV"
   if margin < cmfb_headroom_mv
     let cmfb_headroom_mv = margin
   end
 end
 foreach dev xm5 xm6 xm7 xm8 xm9
-  let margin = 1000 * (@m.xdut.xcore.xcmfb.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xcmfb.{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
+  let margin = 1000 * (@m.xcmfb.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xcmfb.{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
   echo "cmfb $dev vds-vdsat $&margin mV"
   if margin < cmfb_headroom_mv
     let cmfb_headroom_mv = margin
   end
 end
 foreach dev xm10 xm11
-  let margin = 1000 * (@m.xdut.xcore.xcmfb.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcore.xcmfb.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let margin = 1000 * (@m.xcmfb.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xcmfb.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   echo "cmfb $dev vds-vdsat $&margin mV"
   if margin < cmfb_headroom_mv
     let cmfb_headroom_mv = margin

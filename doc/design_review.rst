@@ -130,7 +130,92 @@ are entered below.
      - The rows that the specification judges on the extracted core pass on
        the schematic while the drawn core could differ.
      - serious
-     - Not built yet. The core layout comes with a configuration of kind
-       analog for tia_core, and the ac, noise, stab, psrr and thd benches
-       then load its extracted netlist.
-     - Pending row ``core_layout``.
+     - The core is drawn in Magic and signed off in its own configuration
+       of kind analog, and every bench of the whole circuit loads its
+       extracted netlist. The headroom rows (DR-5, DR-8) read device
+       parameters by name, so their bench places the schematic core, whose
+       operating point the capacitance-only extraction leaves unchanged.
+     - ``signoff/tia_core.toml`` (run T1); rows ``transimpedance_min``,
+       ``transimpedance_max``, ``noise``, ``phase_margin``,
+       ``supply_gain`` and ``thd`` on the extracted core (run S3).
+
+3. Findings on the layout, model and logic plan
+===============================================
+
+The plan for the layout, the model and the logic views was reviewed in the
+same way before any of them was built. The table below keeps each finding
+with the run or row that covers it. Runs S3 and T1 are named in the README's
+results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-12
+     - One 20 kOhm Rf in the schematic cannot match four drawn segments
+       within 1%, and four quarter-length segments add six heads
+       (+0.62 dB), which takes the slow side past 88 dBOhm.
+     - serious
+     - tia_core writes each Rf as the four res_high_po_1p41 segments that
+       are drawn (l = 20.62 um, heads included), and the drawn straps are
+       wide.
+     - LVS of tia_core (run T1); rows ``transimpedance_min`` and
+       ``transimpedance_max`` on the extracted core at every corner
+       (run S3); ``core_transimpedance_min`` (run T1).
+   * - DR-13
+     - A logic bench whose comparator follows only the code passes with
+       cmp_en stuck low, launched on the rising edge or decided on the
+       firing edge.
+     - serious
+     - The bench's comparator resolves only on a rising clk while cmp_en is
+       high, and the bench counts enabled edges and cmp_en changes while
+       clk is high.
+     - Not built yet (pending ``logic_bench``).
+   * - DR-14
+     - A reset test passes a wait counter left out of reset, because
+       Icarus holds it unknown and the outputs stay a known 0.
+     - serious
+     - The reset test releases reset in both orders, runs a whole
+       calibration and fails on any unknown state register after the
+       first clock edge.
+     - Not built yet (pending ``logic_reset``).
+   * - DR-15
+     - With the core drawn, a schematic slip inside tia_ota reaches no
+       bench, and a slip in both views is only an LVS failure.
+     - serious
+     - Planted circuit faults go into blocks that stay schematic.
+     - The fault ``bias_ota_mirror`` (tia_bias, OTA branch of the mirror
+       at a tenth) is caught by the ``noise`` row with the extracted core
+       in place (run S3).
+   * - DR-16
+     - An AC fault cannot move the model's code, because Zt cancels at
+       typical without mismatch.
+     - serious
+     - The model's fault is a dynamic slip or a comparator offset in a
+       schematic block.
+     - Not built yet (pending ``fault_circuit_model``).
+   * - DR-17
+     - A MIM written in the order of the feedback path puts its bottom
+       plate on the virtual ground and fails LVS.
+     - minor
+     - Cf is written (inp, outm) and (inm, outp), and each Cc puts its
+       nulling-resistor node first.
+     - LVS of tia_core (run T1).
+   * - DR-18
+     - A 20 to 40 pF DAC gate line takes 4.6 to 9.1 us to settle to
+       0.1 LSB, past the 16-clock wait.
+     - minor
+     - Handled in the first cut (finding R2-1).
+     - Row ``dac_settling``, every corner (run S3).
+   * - DR-19
+     - A test current exactly on a code boundary is decided either way by
+       independent noise draws in the model and the bench.
+     - minor
+     - The logic bench has no noise term, and its currents sit a third of
+       an LSB either side of boundaries.
+     - Not built yet (pending ``logic_bench``).

@@ -113,3 +113,68 @@ in block benches and in ``signoff sim`` runs at the three locked corners.
      - Input currents alternated by 0.65 uA every time step.
      - Trapezoidal ringing on the ideal sources that hold the inputs.
      - Gear integration in that deck.
+
+2. Core layout and mismatch
+===========================
+
+The failures below were met while drawing tia_core in Magic, in DRC and LVS
+runs of ``signoff/tia_core.toml``, and in the mismatch block benches at
+typical.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 30 26
+
+   * - Block
+     - Symptom
+     - Cause
+     - Fix
+   * - tia_ota
+     - The Miller caps of 31 x 31 um could not be drawn ("Capacitor width
+       must be <= 30.0").
+     - The kit's MIM generator stops at 30 um a side.
+     - Each Cc is two units of 21.92 x 21.92 um (m = 2), drawn stacked and
+       strapped. Cc moves by -0.07% at typical.
+   * - tia_core layout
+     - LVS found 6 MIMs against 4, with loose top plates, and inp in two
+       pieces.
+     - The metal4 strap between the two Cc units stopped 0.075 um short of
+       the lower plate, and the inp metal3 trunk had a gap.
+     - Both lengthened.
+   * - tia_core layout
+     - 49 Magic LU.2 errors (n diffusion over 15 um from a p tap).
+     - The lower band had no substrate taps.
+     - P-tap rings on vss around the CMFB rows and the OTA sink row, with
+       the CMFB resistors outside the ring.
+   * - tia_core layout
+     - 1048 Magic via.5a and via.4a errors.
+     - Via1 on the 0.23 um source and drain strips lacked the directional
+       metal1 overlap.
+     - A 0.26 x 0.4 um metal1 pad at each via.
+   * - tia_core layout
+     - KLayout capm.2b_a (6) and Magic capm.11 (50) errors.
+     - The inp and inm trunks ran within 1.1 um of the Cc and Cf bottom
+       plates.
+     - Trunks moved out to x = +/-30.6 um and stopped 1.7 um below Cf.
+   * - tia_ota
+     - On the first extracted core the OTA offset was 5.51 mV at 3 sigma
+       over 20 samples (sigma 1.74 mV), against the 5 mV of the DAC range
+       budget. The schematic gave 4.54 mV.
+     - Trial runs that grew one group at a time showed the input pair and
+       the stage-1 loads each near 1 mV of sigma, with 60 and 9.5 to 15 um2
+       of area.
+     - Input pair 168/0.7 um and loads 26.6/0.7 and 42/0.7 um, twice the
+       area at the same W/L. 2.84 mV at 3 sigma on the redrawn core
+       (sigma 0.86 mV).
+   * - tia_cmfb
+     - With the longer OTA loads the output common mode sat 130 mV above
+       vcm.
+     - The CM diode at L = 0.5 um no longer matched the CM loads at
+       0.7 um, so the mirror ratio moved past what the DDA could correct.
+     - CM and dummy diodes at 21/0.7 um. The output common mode of the
+       ota_mm bench is now 895 to 910 mV at the three corners.
+   * - dac_mm bench
+     - ngspice stopped with "&high: no such variable".
+     - The logic level was kept with ``let`` after the first operating
+       point, so it lived only in that point's plot.
+     - It is kept with ``set``.

@@ -20,7 +20,7 @@ xcore  vdd vss inp inm op_p op_m outp outm vcm ib_ota ib_cmfb tia_core
 xdac   vdd vss inp inm code6 code5 code4 code3 code2 code1 code0 ib_dac en tia_dac
 xcmp   vdd vss outp outm clk cmp_en cmp tia_comparator
 xbias  vdd vss ibias en ib_ota ib_cmfb ib_dac tia_bias
-xwires vss inp inm outp outm op_p op_m ib_ota ib_cmfb ib_dac thule_null_wires
+xwires vss inp inm outp outm ib_ota ib_cmfb ib_dac thule_null_wires
 .ends
 
 * ----------------------------------------------------------------------------

@@ -2,19 +2,18 @@
 * wire_loads.spice        estimated wire loads of the schematic top
 * ============================================================================
 
-* Ideal capacitors stand for routing that is not drawn yet. They sit in one
-* subcircuit, so one line of thule_null_blocks removes them once the top is
-* drawn and extracted, and no LVS deck ever sees them.
+* Ideal capacitors stand for routing between the blocks, which is not drawn
+* yet. They sit in one subcircuit, so one line of thule_null_blocks removes
+* them once the top is drawn and extracted, and no LVS deck ever sees them.
+* The wiring inside the drawn core comes from its extraction.
 
-.subckt thule_null_wires vss inp inm outp outm op_p op_m ib_ota ib_cmfb ib_dac
+.subckt thule_null_wires vss inp inm outp outm ib_ota ib_cmfb ib_dac
 * virtual grounds, DAC and mixer routing
 cinp    inp     vss  60f
 cinm    inm     vss  60f
 * outputs to the comparator and the next filter
 coutp   outp    vss  80f
 coutm   outm    vss  80f
-coppm   op_p    vss  20f
-copm    op_m    vss  20f
 * bias lines from the mirror tree
 cbota   ib_ota  vss  30f
 cbcmfb  ib_cmfb vss  30f
