@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} 880 100 0 0 {name=l1_G lab=inm}
 C {devices/lab_pin.sym} 920 130 0 0 {name=l1_S lab=tail}
 C {devices/lab_pin.sym} 920 100 0 0 {name=l1_B lab=vss}
 T {input pair} 960 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 100 0 0 {name=M3 L=0.7 W=26.6 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 100 0 0 {name=M3 L=0.7 W=24.2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -42,8 +42,8 @@ C {devices/lab_pin.sym} 1620 130 0 0 {name=l2_D lab=n1m}
 C {devices/lab_pin.sym} 1580 100 0 0 {name=l2_G lab=pfix}
 C {devices/lab_pin.sym} 1620 70 0 0 {name=l2_S lab=vdd}
 C {devices/lab_pin.sym} 1620 100 0 0 {name=l2_B lab=vdd}
-T {fixed load 38 uA: under half the branch, so the CM loop starts from either rail; L 0.7 for offset at the same vdsat} 1660 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 100 0 0 {name=M4 L=0.7 W=26.6 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {fixed load 35 uA: under half the branch, so the CM loop starts from either rail; W sets the CMFB share that balances the DDA at vcm} 1660 145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 100 0 0 {name=M4 L=0.7 W=24.2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -60,7 +60,7 @@ C {devices/lab_pin.sym} 220 430 0 0 {name=l4_D lab=n1m}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l4_G lab=cmc}
 C {devices/lab_pin.sym} 220 370 0 0 {name=l4_S lab=vdd}
 C {devices/lab_pin.sym} 220 400 0 0 {name=l4_B lab=vdd}
-T {CM load 60 uA: twice the CMFB diode, at its L of 0.7} 260 445 0 0 0.2 0.2 {}
+T {CM load 65 uA: twice the CMFB diode, at its L of 0.7} 260 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 400 0 0 {name=M6 L=0.7 W=42 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 880 400 0 0 {name=l5_G lab=cmc}
 C {devices/lab_pin.sym} 920 370 0 0 {name=l5_S lab=vdd}
 C {devices/lab_pin.sym} 920 400 0 0 {name=l5_B lab=vdd}
 T {CM load} 960 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 400 0 0 {name=M7 L=0.5 W=120 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 400 0 0 {name=M7 L=0.7 W=105 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -78,8 +78,8 @@ C {devices/lab_pin.sym} 1620 430 0 0 {name=l6_D lab=op_p}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=l6_G lab=n1m}
 C {devices/lab_pin.sym} 1620 370 0 0 {name=l6_S lab=vdd}
 C {devices/lab_pin.sym} 1620 400 0 0 {name=l6_B lab=vdd}
-T {second stage 120/0.5: strong enough inversion for Vsg 0.34 V at ff, over the load vdsat} 1660 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 400 0 0 {name=M8 L=0.5 W=120 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {second stage 105/0.7: the loads' current density and L, so the loads sit at their diodes' Vsd at every corner (static CM error)} 1660 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 400 0 0 {name=M8 L=0.7 W=105 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -142,12 +142,12 @@ C {devices/lab_pin.sym} 880 1000 0 0 {name=l13_G lab=pfix}
 C {devices/lab_pin.sym} 920 970 0 0 {name=l13_S lab=vdd}
 C {devices/lab_pin.sym} 920 1000 0 0 {name=l13_B lab=vdd}
 T {fixed-load diode: current density of the loads} 960 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1600 1000 0 0 {name=R1 L=2.5 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1600 1000 0 0 {name=R1 L=5 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 970 0 0 {name=l14_P lab=n1m}
 C {devices/lab_pin.sym} 1600 1030 0 0 {name=l14_M lab=zp}
 C {devices/lab_pin.sym} 1580 1000 0 0 {name=l14_B lab=vss}
-T {nulling resistor 0.83 kOhm: zero near the second pole} 1660 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2300 1000 0 0 {name=R2 L=2.5 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {nulling resistor 1.43 kOhm: zero past the second pole of the 105/0.7 stage} 1660 1045 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2300 1000 0 0 {name=R2 L=5 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2300 970 0 0 {name=l15_P lab=n1p}
 C {devices/lab_pin.sym} 2300 1030 0 0 {name=l15_M lab=zm}
 C {devices/lab_pin.sym} 2280 1000 0 0 {name=l15_B lab=vss}
