@@ -90,21 +90,21 @@ test: all
 	done
 
 clean:
-	rm -rf build/xschem build/cosim build/signoff
+	rm -rf build/xschem build/cosim build/signoff build/layout build/core build/crossed
 
 # ----------------------------------------------------------------------------
 # Crossed corners
 # ----------------------------------------------------------------------------
 
 CROSSED_CORNERS := X1 X2 X3 X4
-CROSSED_BENCHES := dac bias cmp headroom ac stab noise psrr
+CROSSED_BENCHES := dac bias cmp headroom ac stab noise psrr cm_startup
 
 .PHONY: crossed
 
-# Kept out of `make test`. Each run's print-out, ngspice log and judged
+# Kept out of `make test`. Each run's print-out, ngspice logs and judged
 # table are copied to build/crossed, because signoff empties its own folder
 # on the next run.
-crossed: netlist
+crossed: all
 	@mkdir -p build/crossed
 	@failed=""; \
 	for corner in $(CROSSED_CORNERS); do \
@@ -114,7 +114,8 @@ crossed: netlist
 	    signoff sim corners/crossed.toml $$bench --corner $$corner --samples 0 \
 	      > build/crossed/$$bench.$$corner.log 2>&1 || failed="$$failed $$bench.$$corner"; \
 	    cp build/signoff/crossed.sim.$$bench/spec/table.md build/crossed/$$bench.$$corner.md; \
-	    cp build/signoff/crossed.sim.$$bench/spec/$$bench/$$corner/run.log build/crossed/$$bench.$$corner.run.log; \
+	    rm -rf build/crossed/$$bench.$$corner.runs; \
+	    cp -r build/signoff/crossed.sim.$$bench/spec/$$bench build/crossed/$$bench.$$corner.runs; \
 	    echo "  $$(( $$(date +%s) - start )) s" | tee -a build/crossed/$$bench.$$corner.log; \
 	  done; \
 	done; \

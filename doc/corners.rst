@@ -56,10 +56,11 @@ section 3 of this document only.
 2. Results
 ==========
 
-Every figure in the table below was printed by run C4, ``make crossed`` of
-2026-12-20, which took 174 s on one core. The core (tia_core) was the layout
-extracted for capacitance, with the input pair at 168/0.7 um, and the DAC,
-comparator and bias tree were schematic. The headroom bench places the
+Every figure in the table below was printed by run C5, ``make crossed`` of
+2026-12-20, whose 36 bench runs took 334 s on one core. The core (tia_core)
+was the layout extracted for capacitance, with the input pair at 168/0.7 um
+and the second stage at 105/0.7 um, and the DAC, comparator and bias tree
+were schematic. The headroom bench places the
 schematic OTA and CMFB so that their devices can be probed. A figure whose row
 is "none" feeds no row and is printed for design. The comparator offset
 without mismatch is not the figure of ``comparator_offset``, which is a spread
@@ -79,7 +80,7 @@ over 20 samples at typical.
    * - ``dac_lsb_na``
      - dac
      - none
-     - 249.6
+     - 249.7
      - 250.3
      - 249.5
      - 250.6
@@ -95,43 +96,43 @@ over 20 samples at typical.
      - none
      - 499.3
      - 500.6
-     - 499.0
+     - 499
      - 501.2
    * - ``dac_bit2_na``
      - dac
      - none
      - 998.6
-     - 1001.1
+     - 1001
      - 998.1
-     - 1002.4
+     - 1002
    * - ``dac_bit3_na``
      - dac
      - none
-     - 1997.2
-     - 2002.2
-     - 1996.2
-     - 2004.7
+     - 1997
+     - 2002
+     - 1996
+     - 2005
    * - ``dac_bit4_na``
      - dac
      - none
-     - 3994.3
-     - 4004.2
-     - 3992.5
-     - 4009.2
+     - 3994
+     - 4004
+     - 3992
+     - 4009
    * - ``dac_bit5_na``
      - dac
      - none
-     - 7988.7
-     - 8008.6
-     - 7985.1
-     - 8018.8
+     - 7989
+     - 8009
+     - 7985
+     - 8019
    * - ``dac_zero_na``
      - dac
      - none
-     - 0.0053
-     - 0.023
-     - 0.0053
-     - 0.023
+     - 0.00528
+     - 0.02299
+     - 0.00528
+     - 0.02299
    * - ``dac_fs_inp_ua``
      - dac
      - none
@@ -149,16 +150,16 @@ over 20 samples at typical.
    * - ``dac_dnl_lsb``
      - dac
      - none
-     - 0.00034
-     - 0.00089
-     - 0.00059
-     - 0.001
+     - 0.0003432
+     - 0.0008923
+     - 0.0005882
+     - 0.00101
    * - ``dac_total_change_na``
      - dac
      - none
-     - 1.000
-     - 6.190
-     - 1.240
+     - 1
+     - 6.19
+     - 1.24
      - 11.86
    * - ``dac_sink_headroom_mv``
      - dac
@@ -198,35 +199,35 @@ over 20 samples at typical.
    * - ``bias_off_na``
      - bias
      - none
-     - 0.0076
+     - 0.007638
      - 9.164
-     - 0.0076
+     - 0.007638
      - 9.211
    * - ``bias_supply_ua``
      - bias
      - none
      - 39.98
-     - 40.10
+     - 40.1
      - 39.98
      - 40.11
    * - ``bias_startup_us``
      - bias
      - none
-     - 0.246
-     - 0.268
-     - 0.243
-     - 0.271
+     - 0.2461
+     - 0.2681
+     - 0.2428
+     - 0.2707
    * - ``bias_headroom_mv``
      - bias
      - ``dr5_bias_headroom``, at least 50 mV
-     - 126.0
-     - 68.45
+     - 126
+     - 68.44
      - 84.98
      - 70.43
    * - ``bias_ota_0v4_ua``
      - bias
      - none
-     - 10.00
+     - 10.01
      - 10.04
      - 10.01
      - 10.04
@@ -240,14 +241,14 @@ over 20 samples at typical.
    * - ``bias_ota_1v0_ua``
      - bias
      - none
-     - 9.990
+     - 9.99
      - 10.01
      - 9.985
      - 10.03
    * - ``bias_cmfb_0v4_ua``
      - bias
      - none
-     - 10.00
+     - 10.01
      - 10.04
      - 10.01
      - 10.04
@@ -261,14 +262,14 @@ over 20 samples at typical.
    * - ``bias_cmfb_1v0_ua``
      - bias
      - none
-     - 9.990
+     - 9.99
      - 10.01
      - 9.985
      - 10.03
    * - ``bias_dac_0v4_ua``
      - bias
      - none
-     - 10.00
+     - 10.01
      - 10.04
      - 10.01
      - 10.04
@@ -282,7 +283,7 @@ over 20 samples at typical.
    * - ``bias_dac_1v0_ua``
      - bias
      - none
-     - 9.990
+     - 9.99
      - 10.01
      - 9.985
      - 10.03
@@ -296,10 +297,10 @@ over 20 samples at typical.
    * - ``cmp_offset_mv``
      - cmp
      - none
-     - -0.0039
-     - 0.0039
-     - -0.0039
-     - -0.0039
+     - -0.003906
+     - 0.003906
+     - -0.003906
+     - -0.003906
    * - ``cmp_delay_ns``
      - cmp
      - none
@@ -310,159 +311,159 @@ over 20 samples at typical.
    * - ``cmp_kickback_mv``
      - cmp
      - none
-     - 3.170
-     - 4.132
-     - 3.170
+     - 3.17
+     - 4.131
+     - 3.17
      - 5.415
    * - ``cmp_kickback_residual_mv``
      - cmp
      - none
-     - 0.0021
-     - 0.0021
-     - 0.0021
-     - 0.0021
+     - 0.002136
+     - 0.002119
+     - 0.002136
+     - 0.002132
    * - ``cmp_supply_ua``
      - cmp
      - none
      - 1.232
-     - 2.164
+     - 2.163
      - 1.232
      - 2.606
    * - ``cmp_idle_ua``
      - cmp
      - none
-     - 0.0077
-     - 0.031
-     - 0.0077
-     - 0.034
+     - 0.007744
+     - 0.03119
+     - 0.007744
+     - 0.03397
    * - ``ota_headroom_mv``
      - headroom
      - ``dr8_ota_headroom``, at least 50 mV
-     - 171.9
-     - 129.1
      - 171.8
-     - 113.5
+     - 230.2
+     - 171.7
+     - 218.7
    * - ``cmfb_headroom_mv``
      - headroom
      - ``dr5_cmfb_headroom``, at least 50 mV
-     - 99.12
-     - 129.9
-     - 99.91
-     - 132.4
+     - 101.9
+     - 128.9
+     - 102.2
+     - 130.9
    * - ``zt_min_dbohm``
      - ac
      - ``transimpedance_min``, at least 84 dBOhm
-     - 86.48
-     - 84.77
-     - 84.20
-     - 86.99
+     - 86.49
+     - 84.81
+     - 84.21
+     - 87.04
    * - ``zt_max_dbohm``
      - ac
      - ``transimpedance_max``, at most 88 dBOhm
-     - 86.80
-     - 84.90
-     - 84.31
-     - 87.38
+     - 86.81
+     - 84.94
+     - 84.32
+     - 87.44
    * - ``cm_mirror_pole_mhz``
      - stab
      - none
-     - 168.5
-     - 106.2
-     - 169.5
-     - 105.2
+     - 163.9
+     - 104
+     - 165.9
+     - 102.7
    * - ``pm_deg``
      - stab
      - ``phase_margin``, at least 50 deg
-     - 76.73
-     - 66.18
-     - 69.68
-     - 73.67
+     - 79.99
+     - 65.13
+     - 71.26
+     - 74.32
    * - ``pm_dm_deg``
      - stab
      - none
-     - 81.19
-     - 66.18
-     - 69.68
-     - 76.50
+     - 88.48
+     - 67.86
+     - 73.74
+     - 81.81
    * - ``pm_cm_deg``
      - stab
      - ``dr2_cm_phase_margin``, at least 50 deg
-     - 76.73
-     - 66.30
-     - 69.79
-     - 73.67
+     - 79.99
+     - 65.13
+     - 71.26
+     - 74.32
    * - ``fc_dm_mhz``
      - stab
      - none
-     - 43.02
-     - 32.50
-     - 44.29
-     - 30.88
+     - 48.25
+     - 32.45
+     - 44.65
+     - 32.6
    * - ``fc_cm_mhz``
      - stab
      - none
-     - 12.48
-     - 13.48
-     - 17.95
-     - 9.445
+     - 12.84
+     - 14.27
+     - 18.25
+     - 10.21
    * - ``gm_dm_db``
      - stab
      - none
-     - 31.22
-     - 23.02
-     - 33.02
-     - 32.10
+     - 24.98
+     - 27.74
+     - 28.09
+     - 26.59
    * - ``gm_cm_db``
      - stab
      - none
-     - 24.62
-     - 17.66
-     - 19.95
-     - 23.43
+     - 21.11
+     - 18.61
+     - 20.48
+     - 22.68
    * - ``lg_dm_1mhz_db``
      - stab
      - none
-     - 27.99
-     - 28.32
-     - 31.57
-     - 24.86
+     - 28.08
+     - 28.84
+     - 31.67
+     - 25.29
    * - ``lg_cm_1mhz_db``
      - stab
      - none
-     - 23.73
-     - 24.68
-     - 27.49
-     - 21.09
+     - 24
+     - 25.77
+     - 27.8
+     - 22.12
    * - ``in_pa_rthz``
      - noise
      - ``noise``, at most 3 pA/rtHz
-     - 1.615
-     - 2.287
-     - 1.783
-     - 2.077
+     - 1.616
+     - 2.293
+     - 1.784
+     - 2.084
    * - ``supply_gain_db``
      - psrr
      - ``supply_gain``, at most -30 dB (stretch -40 dB)
-     - -76.30
-     - -77.87
-     - -78.61
-     - -75.62
+     - -76.27
+     - -77.78
+     - -78.58
+     - -75.51
    * - ``supply_cm_gain_db``
      - psrr
      - none
-     - -22.43
-     - -23.82
-     - -25.79
-     - -20.46
+     - -22.6
+     - -24.33
+     - -25.95
+     - -21.03
 
-The thinnest margin of any row is ``transimpedance_min`` at X3 (84.20 dBOhm
+The thinnest margin of any row is ``transimpedance_min`` at X3 (84.21 dBOhm
 against 84). Rf is smallest there, with low resistors at -40 C, and the
 drawn Rf can only add series resistance.
 
 3. Misses and fixes
 ===================
 
-One row was missed at a crossing. Run C1, ``make crossed`` of 2026-12-20 on
+Two figures were missed at a crossing. The first was the bias headroom. Run C1, ``make crossed`` of 2026-12-20 on
 the first-cut bias tree, gave ``bias_headroom_mv`` of 41.0 mV at X4 against
 at least 50 mV in ``dr5_bias_headroom``. The device was M4, the cascode of
 the PMOS diode branch of tia_bias. Its Vsd is its own Vsg less the drop of
@@ -475,7 +476,7 @@ splits the margin at ff between M3, which needs a large drop with low
 resistors, and M4, which needs a small drop with high resistors. The
 smallest margin of the tree before and after the change is given below. The
 crossings before the change are from run C1 and the locked corners from run
-S1, the first sign-off run. After the change the crossings are from run C4
+S1, the first sign-off run. After the change the crossings are from run C5
 and the locked corners from ``signoff sim signoff/thule_null.toml bias`` at
 each corner.
 
@@ -512,9 +513,9 @@ each corner.
      - 70.4
      - M4
 
-X4 cannot be reached by a row, so the case has no row of its own. The same
-crossings gave no other miss, and the figures of section 2 are those after
-the change.
+X4 cannot be reached by a row, so the case has no row of its own. The
+second miss was the resting level of the output common mode at X4, which is
+given in section 4. The figures of section 2 are those after both changes.
 
 4. Start-up of the common-mode loop
 ===================================
@@ -524,10 +525,25 @@ through kit switches and releases them as en rises. The figure
 ``cm_settle_us`` is the time from the en edge until the output common mode
 stays within 10 mV of vcm, and row ``cm_startup`` bounds it at 4 us, where
 the state machine takes the sign. A run whose common mode ends outside the
-band is failed. The figures below are from run U2, ``signoff sim
-signoff/thule_null.toml cm_startup`` at the locked corners (51 to 85 s a
-run), and run U3, ``signoff sim corners/crossed.toml cm_startup`` at the
-crossings (42 to 54 s a run), both of 2026-12-20 on the netlists of run C4.
+band is failed.
+
+On the first drawn core the loop left either rail within 0.45 us everywhere,
+but its resting level was the weak point. Run U2 (``signoff sim
+signoff/thule_null.toml cm_startup`` at the locked corners) left it 9.8 mV
+from vcm at fast, and run U3 (the same bench at the crossings) 11.4 mV at X4,
+so both runs at X4 failed. The stage-1 loads of the OTA sat at the Vsg of the
+120/0.5 um second stage while the diodes that they mirror sat at their own
+Vsg, and channel-length modulation moved the mirror ratio with the corner.
+The DDA makes up a ratio error only at about 8 mV for each uA of CMFB diode
+current. The second stage is now at the loads' current density and L
+(105/0.7 um), the fixed loads were trimmed to 24.2 um to center the level,
+and the nulling resistors were lengthened to keep the phase margin. The
+attempts are kept in the design failures note.
+
+The figures after the change are given in the table below. The locked
+corners are from run U4, ``signoff sim signoff/thule_null.toml cm_startup``
+at each corner, and the crossings from run C5, both of 2026-12-20 on the
+same netlists.
 
 .. list-table::
    :header-rows: 1
@@ -538,38 +554,38 @@ crossings (42 to 54 s a run), both of 2026-12-20 on the netlists of run C4.
      - Rail 1 (us)
      - Common-mode error at 10 us (mV)
    * - tt
-     - 0.425
-     - 0.443
-     - 1.2
+     - 0.417
+     - 0.436
+     - 0.83
    * - slow
+     - 0.398
      - 0.416
-     - 0.432
-     - 4.5
+     - 0.47
    * - fast
-     - 0.363
-     - 0.387
-     - 9.8
+     - 0.380
+     - 0.403
+     - 2.68
    * - X1
+     - 0.398
      - 0.416
-     - 0.432
-     - 4.5
+     - 0.47
    * - X2
-     - 0.364
-     - 0.383
-     - 9.4
+     - 0.375
+     - 0.395
+     - 4.33
    * - X3
+     - 0.391
      - 0.406
-     - 0.421
-     - 3.8
+     - 0.38
    * - X4
-     - run failed
-     - run failed
-     - 11.4
+     - 0.391
+     - 0.416
+     - 3.05
 
-The loop leaves either rail at every corner and crossing, and wherever it
-comes to rest inside the band it enters the band within 0.45 us. The final
-level is the weak point. At X4 the output common mode rests 11.4 mV from vcm,
-outside the band, so both runs there fail, and at fast it rests 9.8 mV away. The CM loads of the
-OTA work at a lower Vsd than the CMFB diode that they mirror, so at ff they
-carry less than twice the diode current, and the DDA makes up the difference
-with that error. X4 cannot be reached by a row, so this miss is kept here.
+The figures hold without mismatch. Under mismatch at typical the resting
+level spreads much wider, with a sigma of 11.8 mV over the 20 samples of the
+ota_mm bench (run M1, ``signoff sim signoff/thule_null.toml ota_mm --corner
+tt``), because the mismatch of the CM mirror reaches the output through the
+same 8 mV per uA. The comparator reads only the difference of the outputs,
+and the OTA headroom rows keep over 170 mV at every corner, so that spread
+is carried as a design figure and not as a row.

@@ -178,3 +178,53 @@ typical.
      - The logic level was kept with ``let`` after the first operating
        point, so it lived only in that point's plot.
      - It is kept with ``set``.
+
+3. Crossed corners and output common mode
+=========================================
+
+The failures below were met at the crossed corners of
+``corners/crossed.toml`` and in the cm_startup and ota_mm benches at the
+locked corners. Trial figures come from ``signoff sim`` of one bench at each
+corner without mismatch, on the schematic core of a working copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 30 26
+
+   * - Block
+     - Symptom
+     - Cause
+     - Fix
+   * - tia_bias
+     - Run C1 of ``make crossed`` gave a bias headroom of 41.0 mV at X4
+       (ff, 1.98 V, 85 C, high resistors) against at least 50 mV.
+     - The Vsd of cascode M4 is its own Vsg less the drop of R2. Fast
+       devices give the smallest Vsg and high resistors the largest drop.
+     - R2 from 22 to 19 um. 70.4 mV at X4, 68.5 mV at fast.
+   * - tia_ota
+     - The output common mode rested 10.6 mV from vcm at fast on the
+       schematic core and 11.4 mV at X4, outside the 10 mV band of row
+       ``cm_startup``, and 5.9 mV below it at slow.
+     - The stage-1 loads sit at the Vsg of the 120/0.5 um second stage
+       (0.34 V at ff) while their diodes sit at their own Vsg (0.47 V), so
+       channel-length modulation moves the mirror ratio with the corner.
+       The degenerated DDA makes up the ratio error at about 8 mV of output
+       common mode for each uA of CMFB diode current.
+     - Attempt 1: second stage at 105/0.7 um, the loads' current density
+       and L. The spread over the corners fell to 4.8 mV, but every corner
+       moved low, to -13.5 mV at tt.
+   * - tia_ota
+     - After attempt 1 the common mode sat 11 to 16 mV below vcm at all
+       three corners.
+     - The fixed load now carried more than its share, so the CM load had
+       to carry less than twice the balanced CMFB diode current.
+     - Attempt 2: fixed loads M3 and M4 from 26.6 to 24.2 um. The ota_mm
+       bench gives +0.8, -1.9 and +3.5 mV at tt, slow and fast, and -1.9
+       to +5.1 mV at the four crossings.
+   * - tia_ota
+     - After attempt 2 the phase margin at fast fell from 67.2 to 59.9 deg
+       and the DM gain margin from 24.2 to 18.5 dB.
+     - The 105/0.7 um stage has less gm, so its output pole moved down
+       toward the crossover while the nulling zero stayed put.
+     - Nulling resistors from 2.5 to 5 um (0.85 to 1.43 kOhm). 67.3 deg
+       and 28.7 dB at fast on the schematic core.

@@ -324,11 +324,10 @@ foreach x {-10.3 10.3} {
 }
 
 trunk tail  0.0  {54.6 77.4 94.4}
-trunk n1m  -5.5  {79.0 96.0 115.0 137.1}
-trunk n1p   5.5  {80.6 97.6 115.0 137.1}
+trunk n1m  -5.5  {79.0 96.0 115.0 134.58}
+trunk n1p   5.5  {80.6 97.6 115.0 134.58}
 trunk cmc  -2.0  {42.8 112.63}
 trunk dump  2.0  {44.4 115.0}
-trunk pfix  12.74 {54.6 120.02}
 
 # ----------------------------------------------------------------------------
 # Upper band: stage-1 loads, stage-2 PMOS and CMFB diodes in one n-well
@@ -337,14 +336,14 @@ trunk pfix  12.74 {54.6 120.02}
 # Loads interleave the fixed part (a, M3 and M4) and the CMFB part (b, M5
 # and M6), five units of two fingers a side.
 set yu 112.5
-mos m7 pfet_01v8_lvt -27.64 $yu 20 0.5 6
-mos m8 pfet_01v8_lvt  22.25 $yu 20 0.5 6
+mos m7 pfet_01v8_lvt -28.64 $yu 17.5 0.7 6
+mos m8 pfet_01v8_lvt  22.05 $yu 17.5 0.7 6
 foreach x {-21.25 -18.02 -14.79 -11.56 -8.33} kind {b a b a b} {
     foreach side {p m} drain {n1m n1p} {
         set name load$side[incr count(load$side)]
         set xx [expr {$side eq "p" ? $x : -$x - 2.63}]
         if {$kind eq "a"} {
-            mos $name pfet_01v8_lvt $xx $yu 6.65 0.7 2
+            mos $name pfet_01v8_lvt $xx $yu 6.05 0.7 2
             gate $name top pfix
         } else {
             mos $name pfet_01v8_lvt $xx $yu 7 0.7 2
@@ -366,7 +365,9 @@ foreach name {cm10 m14 cm11} {
 }
 sd cm11 drain dump 115.0
 sd m14 drain pfix 115.0
-trunk pfix -0.495 {115.0 120.02}
+set ypfix [expr {$dev(loadp2,top) + 0.05}]
+trunk pfix -0.495 [list 115.0 $ypfix]
+trunk pfix 12.74 [list 54.6 $ypfix]
 
 # Stage 2
 foreach {name input output x} {m7 n1m op_p -24.7  m8 n1p op_m 24.7} {
@@ -379,9 +380,9 @@ foreach {net x} {op_p -25.89  op_m 25.89} {
     rect metal3 [expr {$x - 0.3}] 116.4 [expr {$x + 0.3}] 144.5
 }
 
-rect nwell -29.5 111.0 29.5 135.0
-tapring ntap -28.8 111.7 28.8 134.3
-foreach x {-28.8 28.8} {
+rect nwell -30.1 111.0 30.1 132.5
+tapring ntap -29.4 111.7 29.4 131.8
+foreach x {-29.4 29.4} {
     via via1 $x 113.6
     point vdd 113.6 $x
 }
@@ -403,10 +404,11 @@ mim cfp  4.24 193 24.4 1
 
 # Nulling resistors, n1m or n1p below and the Cc top plate above
 foreach {name x node} {r1 -9.0 n1m  r2 7.59 n1p} {
-    res $name res_high_po_1p41 $x 136 2.5
+    res $name res_high_po_1p41 $x 133.5 5
     set xr $dev($name,x)
-    via via1 $xr 137.1
-    point $node 137.1 $xr
+    set yb $dev($name,bottom)
+    via via1 $xr $yb
+    point $node $yb $xr
     set yt $dev($name,top)
     via via1 $xr $yt
     via via2 $xr $yt 0.4 0.4
