@@ -165,7 +165,8 @@ typical.
        of area.
      - Input pair 168/0.7 um and loads 26.6/0.7 and 42/0.7 um, twice the
        area at the same W/L. 2.84 mV at 3 sigma on the redrawn core
-       (sigma 0.86 mV).
+       (sigma 0.86 mV), and 3.38 mV in run S3 after the second-stage
+       change of section 3.
    * - tia_cmfb
      - With the longer OTA loads the output common mode sat 130 mV above
        vcm.

@@ -56,59 +56,82 @@ release.
 
 ## 3. Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet)
-and was printed by run S1, `signoff run signoff/thule_null.toml` of
-2026-12-20 on the first-cut transistor-level circuit, whose spec check took
-549 s on 8 cores. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C,
-resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and
-capacitors low). Calibration rows give the worst of the test currents -10, 0
-and +10 uA at each corner.
+Every figure below was printed by one CI run of 2026-12-20 on a clean clone,
+which took 6 min 5 s on 8 cores in all. Run S3 is its `signoff run
+signoff/thule_null.toml`, whose spec check took 301 s, and run T1 its `signoff
+run signoff/tia_core.toml`. The corners are tt (1.8 V, 27 C), slow (ss,
+1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C,
+resistors and capacitors low). Calibration rows give the worst of the test
+currents -10, 0 and +10 uA at each corner.
+
+The source column says which netlist a figure comes from. "Extracted core"
+means that the run simulated the layout of tia_core extracted for capacitance,
+with the DAC, the comparator and the bias tree as schematics, as the
+specification keeps them. The table of signoff prints such rows as "met on the
+schematic" because those three blocks are in the same runs, and its notes name
+them as the only cells simulated without an extracted layout.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| Offset after trim, -10, 0, +10 uA | within +/-25 mV | 4.85 mV | 0.28 mV | 3.78 mV | schematic |
-| Offset after trim, -3 and +5 uA | within +/-25 mV | -4.93 mV | | | schematic |
-| Offset before trim, +/-10 uA | reported | 198.5 mV | 218.2 mV | 174.8 mV | schematic |
-| Calibration done, from enable | at most 20 us | 16.0 us | 16.0 us | 16.0 us | schematic |
-| Power after calibration | at most 3 mW | 1.15 mW | | | schematic |
-| Transimpedance, lowest, 10 kHz to 1.3 MHz | at least 84 dBOhm | 85.76 | 86.48 | 84.73 | schematic |
-| Transimpedance, highest, 10 kHz to 1.3 MHz | at most 88 dBOhm | 85.96 | 86.78 | 84.85 | schematic |
-| Input noise at 500 kHz, DAC at mid-code | at most 3 pA/rtHz | 1.96 | 1.65 | 2.28 | schematic |
-| Phase margin, worse loop | at least 50 deg | 73.8 | 81.0 | 69.3 | schematic |
-| Supply gain at 1 MHz, no mismatch | at most -30 dB | -148 | -147 | -149 | schematic |
-| Supply gain at 1 MHz, 20 mismatch samples | at most -30 dB | -57.7 (worst) | | | schematic |
-| THD, 1 Vpp at 200 kHz (stretch) | at most -50 dB | -97.5 | | | schematic |
+| Offset after trim, -10, 0, +10 uA | within +/-25 mV | 4.86 mV | 0.31 mV | 3.75 mV | extracted core |
+| Offset after trim, -3 and +5 uA | within +/-25 mV | -4.95 mV | | | extracted core |
+| Offset before trim, +/-10 uA | reported | 199.4 mV | 219.1 mV | 176.7 mV | extracted core |
+| Calibration done, from enable | at most 20 us | 16.0 us | 16.0 us | 16.0 us | extracted core |
+| Power after calibration | at most 3 mW | 1.16 mW | | | extracted core |
+| Transimpedance, lowest, 10 kHz to 1.3 MHz | at least 84 dBOhm | 85.78 | 86.49 | 84.82 | extracted core |
+| Transimpedance, highest, 10 kHz to 1.3 MHz | at most 88 dBOhm | 86.00 | 86.81 | 84.94 | extracted core |
+| Input noise at 500 kHz, DAC at mid-code | at most 3 pA/rtHz | 1.95 | 1.62 | 2.28 | extracted core |
+| Phase margin, worse loop | at least 50 deg | 72.1 | 80.0 | 65.3 | extracted core |
+| Supply gain at 1 MHz, no mismatch | at most -30 dB | -76.9 | -76.3 | -77.8 | extracted core |
+| Supply gain at 1 MHz, 20 mismatch samples | at most -30 dB | -60.1 (worst) | | | extracted core |
+| THD, 1 Vpp at 200 kHz (stretch) | at most -50 dB | -99.3 | | | extracted core |
+| Core transimpedance, lowest (run T1) | at least 84 dBOhm | 85.78 | 86.48 | 84.81 | layout |
 | Model agreement | within +/-1 LSB | not built | | | |
 | Logic bench, reset test, flow | see limits | not built | | | |
 
-The project's own rows in the same run check the design-review findings and
-the budgets of the plan.
+The project's own rows in run S3 check the design-review findings, the
+budgets of the plan and the block mismatch. The headroom rows of the OTA and
+CMFB read device parameters by name, so their bench places the schematic core,
+whose operating point the capacitance-only extraction leaves unchanged.
 
-| Row | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| Offset after trim, reset 15 us before enable, +10 uA | within +/-25 mV | 4.85 mV | | |
-| Done, reset 15 us before enable | at most 20 us | 15.5 us | | |
-| CM loop phase margin | at least 50 deg | 75.8 | 81.0 | 73.6 |
-| Comparator clock pulses a calibration | exactly 7 | 7 | 7 | 7 |
-| Shortest comparator clock pulse | at least 100 ns | 125.4 | 125.4 | 125.3 |
-| OTA vds - vdsat after enable | at least 50 mV | 192 | 157 | 107 |
-| CMFB vds - vdsat after enable | at least 50 mV | 114 | 95 | 133 |
-| Bias tree vds - vdsat after enable | at least 50 mV | 118 | 126 | 85 |
-| DAC sink and cascode vds - vdsat | at least 50 mV | 90 | 102 | 74 |
-| DAC switch drop | at most 50 mV | 1.2 | 36.2 | 0.6 |
-| DAC bit-5 error 5 us after enable | at most 25 nA | 0.41 | 0.05 | 0.94 |
-| Supply gain at magnitude 40, either sign | at most -30 dB | -46.6 | -44.6 | -47.4 |
-| Comparator offset, 3 sigma of 20 samples | at most 6 mV | 4.41 | | |
+| Row | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|
+| Offset after trim, reset 15 us before enable, +10 uA | within +/-25 mV | 4.86 mV | | | extracted core |
+| Done, reset 15 us before enable | at most 20 us | 15.5 us | | | extracted core |
+| CM loop phase margin | at least 50 deg | 72.1 | 80.0 | 65.3 | extracted core |
+| Comparator clock pulses a calibration | exactly 7 | 7 | 7 | 7 | extracted core |
+| Shortest comparator clock pulse | at least 100 ns | 125.4 | 125.4 | 125.3 | extracted core |
+| Output CM within 10 mV of vcm from either rail | at most 4 us | 0.44 | 0.42 | 0.40 | extracted core |
+| Supply gain at magnitude 40, either sign | at most -30 dB | -46.3 | -44.5 | -46.9 | extracted core |
+| OTA vds - vdsat after enable | at least 50 mV | 205 | 172 | 219 | schematic |
+| CMFB vds - vdsat after enable | at least 50 mV | 117 | 102 | 131 | schematic |
+| Bias tree vds - vdsat after enable | at least 50 mV | 103 | 126 | 69 | schematic |
+| DAC sink and cascode vds - vdsat | at least 50 mV | 90 | 102 | 74 | schematic |
+| DAC switch drop | at most 50 mV | 1.2 | 36.2 | 0.6 | schematic |
+| DAC bit-5 error 5 us after enable | at most 25 nA | 0.41 | 0.05 | 0.94 | schematic |
+| OTA input offset, 3 sigma of 20 samples | within +/-5 mV | -3.38 | | | extracted core |
+| Comparator offset, 3 sigma of 20 samples | at most 6 mV | 4.41 | | | schematic |
+| DAC step at each major carry, 20 samples | 0 to 2 LSB | 0.92 to 1.09 | | | schematic |
 
-At typical with +10 uA the calibration ends on sign 1 and magnitude 39. One
-typical calibration run (run S2, the deck of S1 at tt and +10 uA under plain
-ngspice on one core) took 142 s of CPU time, and each of the two runs of
-`make cal` about 200 s, both inside the 5 minutes allowed for one run. Without mismatch the circuit is
-symmetric, so the supply gain of the plain corners is set by numerical noise
-and only the mismatch row is a real figure. The rows that the specification
-judges on the extracted core (transimpedance, noise, phase margin, supply gain,
-THD) are judged on the schematic until the core is drawn, and that part is in
-`signoff/pending`.
+At typical with +10 uA the calibration ends on sign 1 and magnitude 39. In run
+S3 each calibration run took 101 to 175 s from the time its deck was written to
+the last line of its log, inside the 5 minutes allowed for one run. Without
+mismatch the supply gain of the plain corners is set only by the small
+asymmetry of the drawn core, so the mismatch row is the real figure.
+
+The core is drawn by a Magic script (`make layout`) and checked by run T1: zero
+DRC errors in the KLayout deck and in Magic's full rules, an LVS match of 41
+devices and 11 ports, 14242 um2 (65 x 219.1 um) and 1047 fF of extracted
+wiring. Both planted faults were caught in the same CI run, the OTA mirror of
+the bias tree at a tenth by the noise row of run S3 and a swapped Rf segment by
+the LVS of run T1. The layout is shown below (generated by `make layout-png`).
+
+![tia_core layout](doc/tia_core_layout.png)
+
+The crossed corners (ss and ff at 1.62 V with low resistors and capacitors,
+ff at 1.98 V and 85 C with high ones) are run by `make crossed` outside CI and
+recorded in "thule-null crossed corners". The design failures met so far,
+with cause and fix, are kept in "thule-null design failures".
 
 ## 4. Use
 
@@ -118,7 +141,8 @@ typical with +10 uA of leakage, and prints the final code (code_sign,
 code_magnitude), the done time and the offsets before and after the trim. It
 also runs the same case with reset released 15 us before enable, because that
 row shares the bench and the test current. The second builds everything from
-source, runs the measurement tests and then the sign-off.
+source, draws the core, runs the measurement tests and then the sign-off of
+each configuration in `signoff/`.
 
 ```
 make cal
@@ -131,9 +155,12 @@ calls `make test`.
 ## 5. Tools
 
 The project needs ngspice 45 with XSPICE and `vlnggen`, Verilator, g++, xschem,
-the sky130A kit under `$PDK_ROOT` (sky130_fd_pr and sky130_fd_sc_hd), Python 3
-with numpy, scipy and pytest, and the sign-off command `signoff`. `signoff run
-signoff/thule_null.toml` judges every figure against the locked limits in
-`signoff/thule_null.limits.toml`. Its last line is the verdict, and only
+Magic, the sky130A kit under `$PDK_ROOT` (sky130_fd_pr and sky130_fd_sc_hd),
+Python 3 with numpy, scipy and pytest, KLayout's Python module under
+`$PYTHON_EXE` for the layout picture, and the sign-off command `signoff`.
+`signoff run signoff/thule_null.toml` judges every figure of the whole circuit
+against the locked limits in `signoff/thule_null.limits.toml`, and `signoff
+run signoff/tia_core.toml` the drawn core against
+`signoff/tia_core.limits.toml`. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`, which CI prints.
