@@ -111,6 +111,7 @@ whose operating point the capacitance-only extraction leaves unchanged.
 | DAC bit-5 error 5 us after enable | at most 25 nA | 0.41 | 0.05 | 0.94 | schematic |
 | OTA input offset, 3 sigma of 20 samples | within +/-5 mV | -3.38 | | | extracted core |
 | Comparator offset, 3 sigma of 20 samples | at most 6 mV | 4.41 | | | schematic |
+| DAC bit current, 20 samples | weight +/-5% | bit 5 at 31.66 to 33.12 LSB | | | schematic |
 | DAC step at each major carry, 20 samples | 0 to 2 LSB | 0.92 to 1.09 | | | schematic |
 
 At typical with +10 uA the calibration ends on sign 1 and magnitude 39. In run
