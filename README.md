@@ -57,8 +57,8 @@ release.
 ## 3. Results
 
 Every figure below was printed by one CI run of 2026-12-20 on a clean clone,
-which took 6 min 5 s on 8 cores in all. Run S3 is its `signoff run
-signoff/thule_null.toml`, whose spec check took 301 s, and run T1 its `signoff
+which took 5 min 13 s on 8 cores in all. Run S3 is its `signoff run
+signoff/thule_null.toml`, whose spec check took 267 s, and run T1 its `signoff
 run signoff/tia_core.toml`. The corners are tt (1.8 V, 27 C), slow (ss,
 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C,
 resistors and capacitors low). Calibration rows give the worst of the test
@@ -115,7 +115,7 @@ whose operating point the capacitance-only extraction leaves unchanged.
 | DAC step at each major carry, 20 samples | 0 to 2 LSB | 0.92 to 1.09 | | | schematic |
 
 At typical with +10 uA the calibration ends on sign 1 and magnitude 39. In run
-S3 each calibration run took 101 to 175 s from the time its deck was written to
+S3 each calibration run took 89 to 152 s from the time its deck was written to
 the last line of its log, inside the 5 minutes allowed for one run. Without
 mismatch the supply gain of the plain corners is set only by the small
 asymmetry of the drawn core, so the mismatch row is the real figure.
