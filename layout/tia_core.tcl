@@ -120,6 +120,19 @@ proc diode {name} {
     }
 }
 
+# Mirror bank: each output drain to its net, every source on vss, every gate
+# on the bias line from below, and the reference as a diode
+proc mirror_bank {outputs reference bias ydrain ysource} {
+    foreach {name net} $outputs {
+        sd $name drain $net $ydrain
+    }
+    foreach name [list {*}[dict keys $outputs] $reference] {
+        sd $name source vss $ysource
+        gate $name bottom $bias
+    }
+    diode $reference
+}
+
 proc trunk {net x ys {w 0.6}} {
     set ys [lsort -real $ys]
     rect metal3 [expr {$x - $w / 2}] [expr {[lindex $ys 0] - 0.3}] \
@@ -225,14 +238,7 @@ mos cm9 nfet_01v8 -1.29 31 4 2 1
 mos cm8 nfet_01v8  2.29 31 6 2 1 1
 mos cm7 nfet_01v8  5.87 31 6 2 1 1
 
-foreach {name net} {cm5 sa  cm6 sb  cm8 sd  cm7 sc} {
-    sd $name drain $net 34.0
-}
-foreach name {cm5 cm6 cm9 cm8 cm7} {
-    sd $name source vss 32.2
-    gate $name bottom ib_cmfb
-}
-diode cm9
+mirror_bank {cm5 sa  cm6 sb  cm8 sd  cm7 sc} cm9 ib_cmfb 34.0 32.2
 
 res rc1 res_high_po_0p69 -13.69 26.6 19.5
 res rc2 res_high_po_0p69  13.0  26.6 19.5
@@ -274,14 +280,7 @@ mos m11 nfet_01v8  -9.305 52 20 2 8
 mos m13 nfet_01v8  10.305 52 8  2 1 1
 mos m10 nfet_01v8  13.885 52 20 2 6
 
-foreach {name net} {m9 op_p  m11 tail  m13 pfix  m10 op_m} {
-    sd $name drain $net 54.6
-}
-foreach name {m9 m12 m11 m13 m10} {
-    sd $name source vss 53.2
-    gate $name bottom ib_ota
-}
-diode m12
+mirror_bank {m9 op_p  m11 tail  m13 pfix  m10 op_m} m12 ib_ota 54.6 53.2
 
 # Substrate taps within the latch-up distance of every n-diffusion
 tapring ptap -10.6 30.0 10.6 51.25
