@@ -120,3 +120,46 @@ crossed: all
 	  done; \
 	done; \
 	if [ -n "$$failed" ]; then echo "runs that failed:$$failed"; exit 1; fi
+
+# ----------------------------------------------------------------------------
+# Model forecasts and records
+# ----------------------------------------------------------------------------
+
+FORECAST   := build/forecast
+PARAMETERS := $(FORECAST)/model/spec/model/tt_iin_10u/parameters.json
+MODEL_RUNS := --ota $(FORECAST)/ota_mm --cmp $(FORECAST)/cmp --dac $(FORECAST)/dac_mm
+
+.PHONY: model-runs forecast cases cal-mismatch plots
+
+# Kept out of `make test`. The model bench at typical gives the parameters,
+# and the mismatch block benches their spreads (20 samples each).
+model-runs: all
+	signoff sim signoff/thule_null.toml model --corner tt --samples 0 --at iin=10u --out $(FORECAST)/model
+	@test -s $(PARAMETERS)
+	signoff sim signoff/thule_null.toml ota_mm --corner tt --samples 20 --out $(FORECAST)/ota_mm
+	signoff sim signoff/thule_null.toml cmp --corner tt --samples 20 --out $(FORECAST)/cmp
+	signoff sim signoff/thule_null.toml dac_mm --corner tt --samples 20 --out $(FORECAST)/dac_mm
+
+forecast: model-runs
+	PYTHONPATH=python $(PYTHON) -m model.forecast --parameters $(PARAMETERS) $(MODEL_RUNS) --out $(FORECAST)
+
+# The logic bench's case file, committed
+cases: model-runs
+	PYTHONPATH=python $(PYTHON) -m model.forecast --parameters $(PARAMETERS) \
+	  --cases tests/cases/logic_cases.txt --out $(FORECAST)
+
+# Whole-circuit calibrations on 8 mismatch samples beside the model's spread
+cal-mismatch: model-runs
+	signoff sim signoff/thule_null.toml cal --corner tt --samples 8 --at iin=10u --out build/cal_mismatch
+	PYTHONPATH=python $(PYTHON) -m model.forecast --parameters $(PARAMETERS) $(MODEL_RUNS) \
+	  --cal build/cal_mismatch --out build/cal_mismatch
+
+# Datasheet curves from typical and corner runs, and the model's sweep
+PLOTS := build/plots
+
+plots: forecast
+	signoff sim signoff/thule_null.toml ac --samples 0 --out $(PLOTS)/ac
+	signoff sim signoff/thule_null.toml stab --corner tt --samples 0 --out $(PLOTS)/stab
+	signoff sim signoff/thule_null.toml cal --corner tt --samples 0 --at iin=10u --out $(PLOTS)/cal
+	PYTHONPATH=python $(PYTHON) python/plots.py --ac $(PLOTS)/ac --stab $(PLOTS)/stab --cal $(PLOTS)/cal \
+	  --model $(FORECAST)/model --forecast $(FORECAST) --out doc/plots

@@ -55,5 +55,11 @@ let zt_min_dbohm = vecmin(zt_db)
 let zt_max_dbohm = vecmax(zt_db)
 echo "zt_min_dbohm = $&zt_min_dbohm"
 echo "zt_max_dbohm = $&zt_max_dbohm"
+
+* wider band for the datasheet curve
+set wr_singlescale
+ac dec 20 1k 100meg
+let zt_curve = v(outp) - v(outm)
+wrdata zt_curve.txt zt_curve
 .endc
 .end

@@ -64,5 +64,16 @@ echo "code_magnitude = $&bits"
 echo "logic_supply_ua = $&logic_supply_ua"
 
 wrdata comparator_clock.txt v(xdut.xblocks.xcmp.clk_gated)
+
+* output and signed code against time for the datasheet
+let magnitude_trace = 0 * time
+let bit_weight = 1
+foreach node code0 code1 code2 code3 code4 code5
+  let magnitude_trace = magnitude_trace + bit_weight * (v($node) gt vhalf)
+  let bit_weight = 2 * bit_weight
+end
+let code_trace = magnitude_trace * (2 * (v(code6) gt vhalf) - 1)
+set wr_singlescale
+wrdata cal_trace.txt vout code_trace v(done)
 .endc
 .end

@@ -175,7 +175,8 @@ results.
      - The bench's comparator resolves only on a rising clk while cmp_en is
        high, and the bench counts enabled edges and cmp_en changes while
        clk is high.
-     - Not built yet (pending ``logic_bench``).
+     - Row ``logic_bench`` (bench ``logic``), and the planted fault
+       ``cal_cmp_en_rising_edge``, caught by that row.
    * - DR-14
      - A reset test passes a wait counter left out of reset, because
        Icarus holds it unknown and the outputs stay a known 0.
@@ -183,7 +184,8 @@ results.
      - The reset test releases reset in both orders, runs a whole
        calibration and fails on any unknown state register after the
        first clock edge.
-     - Not built yet (pending ``logic_reset``).
+     - Row ``logic_reset`` (bench ``reset``), which also fails on an
+       unknown register and on done away from 60 clocks.
    * - DR-15
      - With the core drawn, a schematic slip inside tia_ota reaches no
        bench, and a slip in both views is only an LVS failure.
@@ -198,7 +200,9 @@ results.
      - serious
      - The model's fault is a dynamic slip or a comparator offset in a
        schematic block.
-     - Not built yet (pending ``fault_circuit_model``).
+     - The fault ``comparator_output_before_latch`` (tia_comparator output
+       taken ahead of the SR latch, which the offset deck does not see) is
+       caught by ``model_agreement``.
    * - DR-17
      - A MIM written in the order of the feedback path puts its bottom
        plate on the virtual ground and fails LVS.
@@ -218,4 +222,5 @@ results.
      - minor
      - The logic bench has no noise term, and its currents sit a third of
        an LSB either side of boundaries.
-     - Not built yet (pending ``logic_bench``).
+     - Row ``logic_bench``, with the case file that the model writes
+       (``make cases``).

@@ -1,0 +1,255 @@
+# ============================================================================
+# forecast.py             yield, sensitivity and records of the model
+# ============================================================================
+
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import sar
+
+SEED = 20261220
+PARTS = 10_000
+LIMIT = 25e-3
+CURRENT_RANGE = 10e-6
+CHANNEL_BANDWIDTH = 1.28e6
+SNR_DB = 11.0
+LSB = 0.25e-6
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+class ForecastError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------------
+
+def read_parameters(path):
+    """Parameters that the model bench wrote at one corner."""
+    try:
+        data = json.loads(Path(path).read_text())
+        parameters = sar.Parameters(
+            zt=float(data["zt"]),
+            bit_current=np.array([float(value) for value in data["bit_current"]]),
+            ota_offset=float(data["ota_offset"]),
+            cmp_offset=float(data["cmp_offset"]),
+            output_noise=float(data["output_noise"]),
+            noise_bandwidth=float(data["noise_bandwidth"]),
+        )
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ForecastError(f"{path}: {error}") from None
+    if parameters.bit_current.shape != (sar.BITS,) or parameters.zt <= 0:
+        raise ForecastError(f"{path}: needs six bit currents and a positive zt")
+    return parameters
+
+
+def sample_figures(run_folder, bench, names):
+    """One row of figures for each mismatch sample of a signoff sim run."""
+    samples = sorted(Path(run_folder, "spec", bench).glob("*_sample_*"),
+                     key=lambda folder: int(folder.name.rsplit("_", 1)[1]))
+    if not samples:
+        raise ForecastError(f"{run_folder}: no mismatch samples of {bench}")
+
+    rows = []
+    for sample in samples:
+        log = sample / "run.log"
+        if not log.is_file():
+            raise ForecastError(f"{log}: not found")
+        found = {}
+        for line in log.read_text(errors="replace").splitlines():
+            match = FIGURE.match(line)
+            if match and match.group(1) in names:
+                try:
+                    found[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    raise ForecastError(f"{log}: {line.strip()!r} is not a number") from None
+        missing = [name for name in names if name not in found]
+        if missing:
+            raise ForecastError(f"{log}: no {', '.join(missing)}")
+        rows.append([found[name] for name in names])
+    return np.array(rows)
+
+
+def mismatch_spreads(ota_run, cmp_run, dac_run, nominal):
+    bits = [f"bit{bit}_lsb" for bit in range(sar.BITS)]
+    output_offset = 1e-3 * sample_figures(ota_run, "ota_mm", ["out_offset_mv"])[:, 0]
+    return {
+        "ota_offset": output_offset / nominal.offset_gain,
+        "cmp_offset": 1e-3 * sample_figures(cmp_run, "cmp", ["cmp_offset_mv"])[:, 0],
+        "bit_current": LSB * sample_figures(dac_run, "dac_mm", bits),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Forecasts
+# ----------------------------------------------------------------------------
+
+def trim_yield(nominal, spreads, parts=PARTS, seed=SEED):
+    """Share of parts within the limit after trim, each at its own leakage."""
+    rng = np.random.default_rng(seed)
+    drawn = sar.draw_parts(nominal, spreads, parts, rng)
+    iin = rng.uniform(-CURRENT_RANGE, CURRENT_RANGE, parts)
+    residuals, signs, magnitudes = sar.trim_parts(nominal, drawn, iin, rng)
+    return {
+        "parts": parts,
+        "seed": seed,
+        "within_limit_pct": 100.0 * np.mean(np.abs(residuals) <= LIMIT),
+        "residual_worst_mv": 1e3 * np.max(np.abs(residuals)),
+        "residual_p99_mv": 1e3 * np.percentile(np.abs(residuals), 99),
+        "residual_sigma_mv": 1e3 * np.std(residuals),
+        "magnitude_largest": int(np.max(magnitudes)),
+        "full_scale_parts": int(np.sum(magnitudes == sar.FULL_MAGNITUDE)),
+    }
+
+
+def fixed_current(nominal, spreads, iin, parts=PARTS, seed=SEED):
+    """Spread of residual and code over drawn parts at one leakage."""
+    rng = np.random.default_rng(seed)
+    drawn = sar.draw_parts(nominal, spreads, parts, rng)
+    residuals, signs, magnitudes = sar.trim_parts(nominal, drawn, np.full(parts, iin), rng)
+    codes = sar.signed_code(signs, magnitudes)
+    return residuals, codes
+
+
+def sweep(nominal, points=6601):
+    """Residual and code without mismatch or noise over the whole range."""
+    reach = np.sum(nominal.bit_current) + 2 * LSB
+    iin = np.linspace(-reach, reach, points)
+    sign, magnitude = sar.search(nominal, iin)
+    return iin, sar.residual(nominal, iin, sign, magnitude), sar.signed_code(sign, magnitude)
+
+
+# ----------------------------------------------------------------------------
+# Test cases of the logic bench
+# ----------------------------------------------------------------------------
+
+def logic_cases(nominal):
+    """A third of an LSB either side of every code boundary, both full-scale
+    ends, and currents past them, with the model's final codes."""
+    lsb = nominal.bit_current[0]
+    shift = (nominal.cmp_offset - nominal.offset_gain * nominal.ota_offset) / nominal.zt
+    currents = []
+    for sign in (0, 1):
+        for magnitude in range(sar.FULL_MAGNITUDE + 1):
+            boundary = float(sar.dac_current(nominal, sign, magnitude)) + shift
+            currents += [boundary - lsb / 3, boundary + lsb / 3]
+    full_scale = float(np.sum(nominal.bit_current))
+    currents += [-full_scale - 4 * lsb, full_scale + 4 * lsb, -25e-6, 25e-6]
+    currents = np.unique(np.round(np.array(currents), 15))
+    sign, magnitude = sar.search(nominal, currents)
+    return currents, sign, magnitude
+
+
+def write_cases(path, nominal, source):
+    currents, signs, magnitudes = logic_cases(nominal)
+    lines = [
+        "# Generated by python/model/forecast.py (make cases); do not edit.",
+        f"# Parameters from {source}",
+        f"zt          {nominal.zt:.6e}",
+        f"offset      {nominal.offset_gain * nominal.ota_offset:.6e}",
+        f"cmp_offset  {nominal.cmp_offset:.6e}",
+        *(f"bit {bit}  {current:.6e}" for bit, current in enumerate(nominal.bit_current)),
+        *(f"case  {current: .6e}  {sign}  {magnitude}"
+          for current, sign, magnitude in zip(currents, signs, magnitudes)),
+    ]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return len(currents)
+
+
+# ----------------------------------------------------------------------------
+# Commands
+# ----------------------------------------------------------------------------
+
+def print_figures(figures, out=sys.stdout):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", file=out)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="model.forecast")
+    parser.add_argument("--parameters", required=True, help="parameters.json of a model run")
+    parser.add_argument("--ota", help="signoff sim run of ota_mm with mismatch samples")
+    parser.add_argument("--cmp", help="signoff sim run of cmp with mismatch samples")
+    parser.add_argument("--dac", help="signoff sim run of dac_mm with mismatch samples")
+    parser.add_argument("--cal", help="signoff sim run of cal with mismatch samples")
+    parser.add_argument("--cases", help="write the logic bench's case file here")
+    parser.add_argument("--out", required=True, help="folder for the figures and records")
+    arguments = parser.parse_args(argv)
+
+    try:
+        nominal = read_parameters(arguments.parameters)
+        out = Path(arguments.out)
+        out.mkdir(parents=True, exist_ok=True)
+
+        if arguments.cases:
+            count = write_cases(arguments.cases, nominal, "the model bench at tt, no mismatch")
+            print(f"cases = {count}")
+            return 0
+
+        if not (arguments.ota and arguments.cmp and arguments.dac):
+            raise ForecastError("the forecasts need the ota_mm, cmp and dac_mm runs")
+        spreads = mismatch_spreads(arguments.ota, arguments.cmp, arguments.dac, nominal)
+
+        if arguments.cal:
+            return compare_cal(nominal, spreads, arguments.cal, out)
+
+        input_noise = nominal.output_noise / nominal.zt
+        figures = {
+            "zt_ohm": nominal.zt,
+            "input_noise_pa_rthz": 1e12 * input_noise,
+            "comparator_noise_uv": 1e6 * nominal.comparator_noise,
+            "ota_offset_sigma_mv": 1e3 * np.std(spreads["ota_offset"], ddof=1),
+            "cmp_offset_sigma_mv": 1e3 * np.std(spreads["cmp_offset"], ddof=1),
+            "samples": len(spreads["cmp_offset"]),
+            **trim_yield(nominal, spreads),
+            "sensitivity_na_rms": 1e9 * sar.sensitivity(input_noise, CHANNEL_BANDWIDTH, SNR_DB),
+        }
+        with open(out / "forecast.txt", "w") as report:
+            print_figures(figures, report)
+        print_figures(figures)
+
+        iin, residual, code = sweep(nominal)
+        np.savetxt(out / "sweep.csv", np.column_stack([iin, residual, code]), delimiter=",",
+                   header="iin_a,residual_v,code", comments="", fmt=["%.6e", "%.6e", "%d"])
+        print(f"sweep_residual_worst_mv = {1e3 * np.max(np.abs(residual[np.abs(iin) <= 15.5e-6])):.6g}")
+    except ForecastError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def compare_cal(nominal, spreads, cal_run, out):
+    """Whole-circuit calibrations under mismatch beside the model's spread."""
+    measured = sample_figures(cal_run, "cal", ["offset_after_mv", "code_sign", "code_magnitude"])
+    codes = sar.signed_code(np.round(measured[:, 1]).astype(int), np.round(measured[:, 2]).astype(int))
+    iin = 10e-6
+    residuals, model_codes = fixed_current(nominal, spreads, iin)
+    figures = {
+        "cal_samples": len(measured),
+        "cal_residual_mean_mv": float(np.mean(measured[:, 0])),
+        "cal_residual_sigma_mv": float(np.std(measured[:, 0], ddof=1)),
+        "cal_residual_worst_mv": float(np.max(np.abs(measured[:, 0]))),
+        "cal_code_least": int(np.min(codes)),
+        "cal_code_greatest": int(np.max(codes)),
+        "model_residual_mean_mv": 1e3 * float(np.mean(residuals)),
+        "model_residual_sigma_mv": 1e3 * float(np.std(residuals)),
+        "model_residual_worst_mv": 1e3 * float(np.max(np.abs(residuals))),
+        "model_code_p1": int(np.percentile(model_codes, 1)),
+        "model_code_p99": int(np.percentile(model_codes, 99)),
+    }
+    with open(out / "cal_mismatch.txt", "w") as report:
+        print_figures(figures, report)
+        for index, row in enumerate(measured):
+            print(f"# sample {index + 1}: offset_after_mv {row[0]:.3f}, code {codes[index]}", file=report)
+    print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

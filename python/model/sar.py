@@ -1,0 +1,140 @@
+# ============================================================================
+# sar.py                  error and noise model of the offset trim
+# ============================================================================
+
+from dataclasses import dataclass
+
+import numpy as np
+
+BITS = 6
+FULL_MAGNITUDE = 2**BITS - 1
+MIXER_RESISTANCE = 5e3
+
+
+@dataclass
+class Parameters:
+    """Block figures at one corner, in SI units."""
+
+    zt: float                     # transimpedance, V/A
+    bit_current: np.ndarray       # I_k, bits 0 to 5, A (or parts x 6)
+    ota_offset: float = 0.0       # Vos,ota at the OTA input, V
+    cmp_offset: float = 0.0       # Vos,cmp, V
+    output_noise: float = 0.0     # output noise density, V/rtHz
+    noise_bandwidth: float = 0.0  # noise bandwidth seen by the comparator, Hz
+
+    @property
+    def offset_gain(self):
+        """1 + Rf/Rs, with Rf = Zt and the mixer's Rs."""
+        return 1.0 + self.zt / MIXER_RESISTANCE
+
+    @property
+    def comparator_noise(self):
+        """rms of vn, the output noise that one decision sees."""
+        return self.output_noise * np.sqrt(self.noise_bandwidth)
+
+
+# ----------------------------------------------------------------------------
+# Equations
+# ----------------------------------------------------------------------------
+
+def dac_current(parameters, sign, magnitude):
+    """(2s - 1) x sum of b_k x I_k."""
+    bits = (np.asarray(magnitude)[..., None] >> np.arange(BITS)) & 1
+    total = np.sum(bits * parameters.bit_current, axis=-1)
+    return (2 * np.asarray(sign) - 1) * total
+
+
+def output_voltage(parameters, iin, sign, magnitude):
+    """Vout(code) = Zt x (iin - DAC) + (1 + Rf/Rs) x Vos,ota."""
+    idac = dac_current(parameters, sign, magnitude)
+    return parameters.zt * (iin - idac) + parameters.offset_gain * parameters.ota_offset
+
+
+def decide(parameters, vout, vn):
+    """cmp = [Vout - Vos,cmp + vn > 0]."""
+    return (vout - parameters.cmp_offset + vn > 0).astype(int)
+
+
+# ----------------------------------------------------------------------------
+# Search as thule_null_cal runs it
+# ----------------------------------------------------------------------------
+
+def search(parameters, iin, rng=None):
+    """Final sign and magnitude for each input current.
+
+    The sign is taken at code 0. Each magnitude bit from 5 down to 0 is set
+    and kept while the comparator still agrees with the sign. With rng None
+    the noise term is zero; otherwise each decision takes its own draw.
+    """
+    iin = np.atleast_1d(np.asarray(iin, dtype=float))
+    sigma = parameters.comparator_noise if rng is not None else 0.0
+
+    def noise():
+        return rng.normal(0.0, sigma, iin.shape) if rng is not None else 0.0
+
+    zero = np.zeros(iin.shape, dtype=int)
+    sign = decide(parameters, output_voltage(parameters, iin, zero, zero), noise())
+    magnitude = zero.copy()
+
+    for bit in range(BITS - 1, -1, -1):
+        trial = magnitude | (1 << bit)
+        cmp = decide(parameters, output_voltage(parameters, iin, sign, trial), noise())
+        magnitude = np.where(cmp == sign, trial, magnitude)
+
+    return sign, magnitude
+
+
+def signed_code(sign, magnitude):
+    """(2s - 1) x magnitude, so that a zero magnitude of either sign is equal."""
+    return (2 * np.asarray(sign) - 1) * np.asarray(magnitude)
+
+
+def residual(parameters, iin, sign, magnitude):
+    """Differential output after trim, V."""
+    return output_voltage(parameters, iin, sign, magnitude)
+
+
+# ----------------------------------------------------------------------------
+# Forecasts
+# ----------------------------------------------------------------------------
+
+def sensitivity(input_noise, bandwidth, snr_db):
+    """Smallest rms input current whose SNR in the band reaches snr_db."""
+    return input_noise * np.sqrt(bandwidth) * 10 ** (snr_db / 20)
+
+
+def draw_parts(nominal, spreads, count, rng):
+    """Parameter sets of count parts drawn about the nominal ones.
+
+    spreads holds the mismatch samples of the block benches: ota_offset and
+    cmp_offset (V), and bit_current (samples x 6, A). Offsets are drawn as
+    independent normals, the bit currents from their joint normal, so that a
+    shared bias error moves every bit together.
+    """
+    ota = np.asarray(spreads["ota_offset"])
+    cmp = np.asarray(spreads["cmp_offset"])
+    bits = np.asarray(spreads["bit_current"])
+
+    return {
+        "ota_offset": rng.normal(ota.mean(), ota.std(ddof=1), count),
+        "cmp_offset": rng.normal(cmp.mean(), cmp.std(ddof=1), count),
+        "bit_current": rng.multivariate_normal(bits.mean(axis=0), np.cov(bits, rowvar=False), count),
+    }
+
+
+def trim_parts(nominal, parts, iin, rng, noisy=True):
+    """Residual, sign and magnitude of each drawn part at its own iin.
+
+    Every field of the drawn parameters holds one value a part, so the
+    equations above take all parts at once.
+    """
+    drawn = Parameters(
+        zt=nominal.zt,
+        bit_current=parts["bit_current"],
+        ota_offset=parts["ota_offset"],
+        cmp_offset=parts["cmp_offset"],
+        output_noise=nominal.output_noise,
+        noise_bandwidth=nominal.noise_bandwidth,
+    )
+    sign, magnitude = search(drawn, iin, rng if noisy else None)
+    return residual(drawn, iin, sign, magnitude), sign, magnitude

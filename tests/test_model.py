@@ -1,0 +1,190 @@
+# ============================================================================
+# test_model.py           tests of the model, its bench and forecasts
+# ============================================================================
+
+import json
+
+import numpy as np
+import pytest
+
+from model import bench, forecast, sar
+
+LSB = 0.25e-6
+
+
+def ideal(**changes):
+    values = dict(zt=20e3, bit_current=LSB * 2.0 ** np.arange(6))
+    values.update(changes)
+    return sar.Parameters(**values)
+
+
+# ----------------------------------------------------------------------------
+# Equations and search
+# ----------------------------------------------------------------------------
+
+def test_sensitivity_against_hand_figure():
+    # 2 pA/rtHz over 1.28 MHz is 2.2627 nA rms, and 11 dB is 3.5481 in amplitude.
+    assert sar.sensitivity(2e-12, 1.28e6, 11.0) == pytest.approx(8.0285e-9, rel=1e-4)
+
+
+def test_sensitivity_scales_with_density_not_bandwidth_squared():
+    assert sar.sensitivity(4e-12, 1.28e6, 11.0) == pytest.approx(2 * sar.sensitivity(2e-12, 1.28e6, 11.0))
+    assert sar.sensitivity(2e-12, 4 * 1.28e6, 11.0) == pytest.approx(2 * sar.sensitivity(2e-12, 1.28e6, 11.0))
+
+
+@pytest.mark.parametrize("iin, sign, magnitude", [
+    (10e-6 + LSB / 3, 1, 40),
+    (10e-6 - LSB / 3, 1, 39),
+    (-10e-6 - LSB / 3, 0, 40),
+    (-10e-6 + LSB / 3, 0, 39),
+    (LSB / 3, 1, 0),
+    (-25e-6, 0, 63),
+    (25e-6, 1, 63),
+])
+def test_search_of_ideal_parts(iin, sign, magnitude):
+    found_sign, found_magnitude = sar.search(ideal(), iin)
+    assert (found_sign[0], found_magnitude[0]) == (sign, magnitude)
+
+
+def test_offsets_move_the_code_in_opposite_directions():
+    iin = 10e-6 + LSB / 3
+    # 5 mV at the output is one LSB of current through 20 kOhm.
+    ota = ideal(ota_offset=5e-3 / (1 + 20e3 / 5e3))
+    comparator = ideal(cmp_offset=5e-3)
+    assert sar.search(ota, iin)[1][0] == 41
+    assert sar.search(comparator, iin)[1][0] == 39
+
+
+def test_residual_is_the_output_after_trim():
+    parameters = ideal()
+    iin = 10e-6 + LSB / 3
+    sign, magnitude = sar.search(parameters, iin)
+    assert sar.residual(parameters, iin, sign, magnitude)[0] == pytest.approx(20e3 * LSB / 3)
+
+
+def test_signed_code_counts_zero_of_either_sign_as_equal():
+    assert sar.signed_code(0, 0) == sar.signed_code(1, 0) == 0
+    assert sar.signed_code(0, 40) == -40
+    assert sar.signed_code(1, 40) == 40
+
+
+def test_noise_draws_are_repeatable_on_a_seed():
+    parameters = ideal(output_noise=50e-9, noise_bandwidth=25e6)
+    iin = np.linspace(-10e-6, 10e-6, 101)
+    first = sar.search(parameters, iin, np.random.default_rng(3))
+    second = sar.search(parameters, iin, np.random.default_rng(3))
+    assert np.array_equal(first[1], second[1])
+
+
+def test_drawn_parts_take_each_part_its_own_parameters():
+    parameters = ideal()
+    parts = {
+        "ota_offset": np.zeros(2),
+        "cmp_offset": np.array([0.0, 5e-3]),
+        "bit_current": np.tile(parameters.bit_current, (2, 1)),
+    }
+    iin = np.full(2, 10e-6 + LSB / 3)
+    residuals, signs, magnitudes = sar.trim_parts(parameters, parts, iin, None, noisy=False)
+    assert list(magnitudes) == [40, 39]
+
+
+# ----------------------------------------------------------------------------
+# Forecast inputs and the case file
+# ----------------------------------------------------------------------------
+
+def test_parameters_file_round_trip(tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps({"zt": 2e4, "bit_current": list(LSB * 2.0 ** np.arange(6)), "ota_offset": 0,
+                                "cmp_offset": 0, "output_noise": 4e-8, "noise_bandwidth": 2.5e7}))
+    assert forecast.read_parameters(path).zt == 2e4
+
+
+@pytest.mark.parametrize("text", ["", "{", '{"zt": 2e4}', '{"zt": 2e4, "bit_current": [1, 2]}'])
+def test_garbled_parameters_fail(tmp_path, text):
+    path = tmp_path / "parameters.json"
+    path.write_text(text)
+    with pytest.raises(forecast.ForecastError):
+        forecast.read_parameters(path)
+
+
+def test_missing_parameters_fail(tmp_path):
+    with pytest.raises(forecast.ForecastError):
+        forecast.read_parameters(tmp_path / "none.json")
+
+
+def test_sample_figures_need_every_figure(tmp_path):
+    for sample, text in ((1, "cmp_offset_mv = 1.5\n"), (2, "cmp_offset_mv = -0.5\n")):
+        folder = tmp_path / "spec" / "cmp" / f"tt_sample_{sample}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(text)
+    assert forecast.sample_figures(tmp_path, "cmp", ["cmp_offset_mv"])[:, 0].tolist() == [1.5, -0.5]
+    (tmp_path / "spec" / "cmp" / "tt_sample_2" / "run.log").write_text("cmp_offset_mv = nan-ish\n")
+    with pytest.raises(forecast.ForecastError):
+        forecast.sample_figures(tmp_path, "cmp", ["cmp_offset_mv"])
+
+
+def test_cases_sit_a_third_of_an_lsb_from_boundaries():
+    parameters = ideal()
+    currents, signs, magnitudes = forecast.logic_cases(parameters)
+    inside = currents[np.abs(currents) < 15.75e-6]
+    distance = np.abs(inside / LSB - np.round(inside / LSB))
+    assert np.allclose(distance, 1 / 3, atol=1e-6)
+    assert 25e-6 in currents and -25e-6 in currents
+    assert set(magnitudes.tolist()) == set(range(64))
+
+
+# ----------------------------------------------------------------------------
+# Bench helpers
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, value", [("10u", 10e-6), ("-3u", -3e-6), ("0", 0.0), ("1.5meg", 1.5e6), ("2e-6", 2e-6)])
+def test_spice_numbers(text, value):
+    assert bench.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "ten", "10 u", "1x"])
+def test_garbled_spice_numbers_fail(text):
+    with pytest.raises(bench.BenchError):
+        bench.spice_number(text)
+
+
+def test_expand_drops_listed_cells_and_keeps_the_rest(tmp_path):
+    (tmp_path / "cell.spice").write_text(".subckt tia_dac a b\n.ends\n")
+    (tmp_path / "level.spice").write_text(".subckt thule_null_blocks a\n.ends\n")
+    (tmp_path / "deck.sp").write_text("title\n.lib models tt\n.include cell.spice\n.include level.spice\nx1 a $ROOT\n.end\n")
+    lines = bench.expand(tmp_path / "deck.sp", {"tia_dac"})
+    assert ".subckt thule_null_blocks a" in lines
+    assert not any("tia_dac" in line or line.startswith(".lib") for line in lines)
+    assert f"x1 a {bench.ROOT}" in lines
+
+
+def test_expand_fails_on_a_missing_include(tmp_path):
+    (tmp_path / "deck.sp").write_text("title\n.include nowhere.spice\n.end\n")
+    with pytest.raises(bench.BenchError):
+        bench.expand(tmp_path / "deck.sp", set())
+
+
+def test_flat_noise_gives_its_own_bandwidth(tmp_path):
+    frequency = np.logspace(3, 9, 121)
+    path = tmp_path / "output_noise.txt"
+    np.savetxt(path, np.column_stack([frequency, np.full(121, 40e-9), np.full(121, 2e-12)]))
+    density, bandwidth = bench.output_noise(path)
+    assert density == pytest.approx(40e-9)
+    assert bandwidth == pytest.approx(1e9 - 1e3, rel=1e-6)
+
+
+def test_rolled_off_noise_gives_a_smaller_bandwidth(tmp_path):
+    frequency = np.logspace(3, 9, 601)
+    path = tmp_path / "output_noise.txt"
+    spectrum = 40e-9 / np.sqrt(1 + (frequency / 10e6) ** 2)
+    np.savetxt(path, np.column_stack([frequency, spectrum]))
+    # One pole at 10 MHz has a noise bandwidth of pi / 2 x 10 MHz.
+    assert bench.output_noise(path)[1] == pytest.approx(np.pi / 2 * 10e6, rel=0.02)
+
+
+@pytest.mark.parametrize("text", ["", "1 2\n", "not numbers\n"])
+def test_garbled_noise_fails(tmp_path, text):
+    path = tmp_path / "output_noise.txt"
+    path.write_text(text)
+    with pytest.raises(bench.BenchError):
+        bench.output_noise(path)
