@@ -31,8 +31,8 @@ the run or row of ``signoff/thule_null.toml`` that covers it.
      - The state machine resets on rst_n AND en, asserted at once and
        released through a two-flop synchronizer.
      - Rows ``dr1_reset_first_offset`` and ``dr1_reset_first_done`` (cal
-       bench, typical, +10 uA, reset 15 us before enable). The logic bench
-       with the other orders of en and rst_n is not built yet (pending).
+       bench, typical, +10 uA, reset 15 us before enable). Row
+       ``logic_bench`` runs the other orders of en and rst_n.
    * - DR-2
      - A CM loop crossing at the differential crossing with its mirror pole
        at three times that keeps about 46 degrees.
@@ -66,8 +66,8 @@ the run or row of ``signoff/thule_null.toml`` that covers it.
      - A reset release at 1.5 us falls on a rising clock edge.
      - minor
      - The synchronizer of DR-1, and the cal bench releases reset at 1.53 us.
-     - cal bench. The flow's recovery and removal checks are not built yet
-       (pending).
+     - cal bench, and the recovery and removal checks on the synchronized
+       reset in the flow's slack rows.
    * - DR-7
      - Fault reruns push the sign-off run near 30 minutes.
      - minor

@@ -229,3 +229,58 @@ corner without mismatch, on the schematic core of a working copy.
        toward the crossover while the nulling zero stayed put.
      - Nulling resistors from 2.5 to 5 um (0.85 to 1.43 kOhm). 67.3 deg
        and 28.7 dB at fast on the schematic core.
+
+4. Model, logic views and flow
+==============================
+
+The failures below were met while the model bench, the logic bench, the reset
+test and the flow script were brought up, each on its own bench with
+``signoff sim`` at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 30 26
+
+   * - Part
+     - Symptom
+     - Cause
+     - Fix
+   * - model bench
+     - The noise deck printed no output density, and ngspice reported
+       "no such vector onoise_spectrum" after a swept noise analysis.
+     - After ``noise`` the current plot is the integrated one, which has
+       no spectrum.
+     - One swept noise analysis, ``setplot noise1`` before ``wrdata``, and
+       the 500 kHz density read from the sweep.
+   * - model bench
+     - The whole-circuit calibration stopped on "unknown subckt"
+       for the sky130_fd_sc_hd buffers of the logic outputs.
+     - The sign-off netlist of a command bench holds only the listed
+       cells, and the kit's standard cells are not among them.
+     - The bench copies each standard cell that a deck places from the
+       kit's netlist into that deck.
+   * - logic bench
+     - Icarus stopped at run time with "%cmp/u operand width mismatch".
+     - A ``case`` statement on a string in the case-file reader.
+     - if and else on string comparisons.
+   * - reset test
+     - 47 unknown outputs and 65 unknown registers on a design whose bits
+       were all known.
+     - Icarus 13 can return 1 from ``$isunknown`` of a concatenation.
+     - The test checks the reduction XOR of each vector against x.
+   * - flow
+     - Detailed routing took 314 s over 27 iterations, stuck on a met3
+       spacing error between the ``code[3]`` pin and a VSS via stack.
+     - The default core margin of 1 um leaves the pins against the
+       power ring.
+     - CORE_MARGIN = 4. Routing converges in 4 iterations and 31 s.
+   * - flow
+     - KLayout's DRC ran on four threads.
+     - The platform's deck sets ``threads(4)``.
+     - The script gives the flow a copy with one thread through
+       KLAYOUT_DRC_FILE.
+   * - flow
+     - The first slow Liberty was ss at 100 C.
+     - The specification's slow corner is cold, and at 1.6 V the cold
+       ss Liberty leaves 0.4 ns less setup slack on this block.
+     - ss at 1.60 V and -40 C.
