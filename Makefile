@@ -90,7 +90,8 @@ test: all
 	done
 
 clean:
-	rm -rf build/xschem build/cosim build/signoff build/layout build/core build/crossed
+	rm -rf build/xschem build/cosim build/signoff build/layout build/core build/crossed \
+	  build/forecast build/plots build/cal_mismatch build/tb
 
 # ----------------------------------------------------------------------------
 # Crossed corners

@@ -15,11 +15,10 @@ from model import sar
 
 ROOT = Path.cwd()
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+INCLUDE = re.compile(r"^\s*\.inc(?:lude)?\s+(\S+)", re.IGNORECASE)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 KIT_CELL = re.compile(r"\b(sky130_fd_sc_hd__\w+)", re.IGNORECASE)
 KIT_NETLIST = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-INCLUDE = re.compile(r"^\s*\.inc(?:lude)?\s+(\S+)", re.IGNORECASE)
-LSB = 0.25e-6
 SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 # Each parameter comes from its own short block deck. The cal deck is the
@@ -126,17 +125,22 @@ def run_deck(name, folder, header, netlist):
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {deck.parent}/run.log")
 
+    return read_figures(result.stdout, expected, deck.parent / "run.log")
+
+
+def read_figures(text, names, source):
+    """The printed "name = number" lines of the names asked for, every one."""
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in text.splitlines():
         match = FIGURE.match(line)
-        if match and match.group(1) in expected:
+        if match and match.group(1) in names:
             try:
                 figures[match.group(1)] = float(match.group(2))
             except ValueError:
-                raise BenchError(f"{name}: {line.strip()!r} is not a number") from None
-    missing = [figure for figure in expected if figure not in figures]
+                raise BenchError(f"{source}: {line.strip()!r} is not a number") from None
+    missing = [name for name in names if name not in figures]
     if missing:
-        raise BenchError(f"{name}: no {', '.join(missing)} in {deck.parent}/run.log")
+        raise BenchError(f"{source}: no {', '.join(missing)}")
     return figures
 
 
@@ -173,7 +177,7 @@ def parameters(folder, header, netlist):
     density, bandwidth = output_noise(folder / "amp" / "output_noise.txt")
     return sar.Parameters(
         zt=zt,
-        bit_current=np.array([LSB * dac[f"bit{bit}_lsb"] for bit in range(sar.BITS)]),
+        bit_current=np.array([sar.LSB * dac[f"bit{bit}_lsb"] for bit in range(sar.BITS)]),
         ota_offset=1e-3 * ota["out_offset_mv"] / (1 + zt / sar.MIXER_RESISTANCE),
         cmp_offset=1e-3 * cmp["cmp_offset_mv"],
         output_noise=density,

@@ -4,13 +4,12 @@
 
 import argparse
 import json
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from model import sar
+from model import bench, sar
 
 SEED = 20261220
 PARTS = 10_000
@@ -18,8 +17,6 @@ LIMIT = 25e-3
 CURRENT_RANGE = 10e-6
 CHANNEL_BANDWIDTH = 1.28e6
 SNR_DB = 11.0
-LSB = 0.25e-6
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 class ForecastError(Exception):
@@ -49,29 +46,22 @@ def read_parameters(path):
     return parameters
 
 
-def sample_figures(run_folder, bench, names):
+def sample_figures(run_folder, bench_name, names):
     """One row of figures for each mismatch sample of a signoff sim run."""
-    samples = sorted(Path(run_folder, "spec", bench).glob("*_sample_*"),
+    samples = sorted(Path(run_folder, "spec", bench_name).glob("*_sample_*"),
                      key=lambda folder: int(folder.name.rsplit("_", 1)[1]))
     if not samples:
-        raise ForecastError(f"{run_folder}: no mismatch samples of {bench}")
+        raise ForecastError(f"{run_folder}: no mismatch samples of {bench_name}")
 
     rows = []
     for sample in samples:
         log = sample / "run.log"
         if not log.is_file():
             raise ForecastError(f"{log}: not found")
-        found = {}
-        for line in log.read_text(errors="replace").splitlines():
-            match = FIGURE.match(line)
-            if match and match.group(1) in names:
-                try:
-                    found[match.group(1)] = float(match.group(2))
-                except ValueError:
-                    raise ForecastError(f"{log}: {line.strip()!r} is not a number") from None
-        missing = [name for name in names if name not in found]
-        if missing:
-            raise ForecastError(f"{log}: no {', '.join(missing)}")
+        try:
+            found = bench.read_figures(log.read_text(errors="replace"), names, log)
+        except bench.BenchError as error:
+            raise ForecastError(str(error)) from None
         rows.append([found[name] for name in names])
     return np.array(rows)
 
@@ -82,7 +72,7 @@ def mismatch_spreads(ota_run, cmp_run, dac_run, nominal):
     return {
         "ota_offset": output_offset / nominal.offset_gain,
         "cmp_offset": 1e-3 * sample_figures(cmp_run, "cmp", ["cmp_offset_mv"])[:, 0],
-        "bit_current": LSB * sample_figures(dac_run, "dac_mm", bits),
+        "bit_current": sar.LSB * sample_figures(dac_run, "dac_mm", bits),
     }
 
 
@@ -93,7 +83,7 @@ def mismatch_spreads(ota_run, cmp_run, dac_run, nominal):
 def trim_yield(nominal, spreads, parts=PARTS, seed=SEED):
     """Share of parts within the limit after trim, each at its own leakage."""
     rng = np.random.default_rng(seed)
-    drawn = sar.draw_parts(nominal, spreads, parts, rng)
+    drawn = sar.draw_parts(spreads, parts, rng)
     iin = rng.uniform(-CURRENT_RANGE, CURRENT_RANGE, parts)
     residuals, signs, magnitudes = sar.trim_parts(nominal, drawn, iin, rng)
     return {
@@ -111,7 +101,7 @@ def trim_yield(nominal, spreads, parts=PARTS, seed=SEED):
 def fixed_current(nominal, spreads, iin, parts=PARTS, seed=SEED):
     """Spread of residual and code over drawn parts at one leakage."""
     rng = np.random.default_rng(seed)
-    drawn = sar.draw_parts(nominal, spreads, parts, rng)
+    drawn = sar.draw_parts(spreads, parts, rng)
     residuals, signs, magnitudes = sar.trim_parts(nominal, drawn, np.full(parts, iin), rng)
     codes = sar.signed_code(signs, magnitudes)
     return residuals, codes
@@ -119,7 +109,7 @@ def fixed_current(nominal, spreads, iin, parts=PARTS, seed=SEED):
 
 def sweep(nominal, points=6601):
     """Residual and code without mismatch or noise over the whole range."""
-    reach = np.sum(nominal.bit_current) + 2 * LSB
+    reach = np.sum(nominal.bit_current) + 2 * sar.LSB
     iin = np.linspace(-reach, reach, points)
     sign, magnitude = sar.search(nominal, iin)
     return iin, sar.residual(nominal, iin, sign, magnitude), sar.signed_code(sign, magnitude)

@@ -8,6 +8,7 @@ import numpy as np
 
 BITS = 6
 FULL_MAGNITUDE = 2**BITS - 1
+LSB = 0.25e-6
 MIXER_RESISTANCE = 5e3
 
 
@@ -103,8 +104,8 @@ def sensitivity(input_noise, bandwidth, snr_db):
     return input_noise * np.sqrt(bandwidth) * 10 ** (snr_db / 20)
 
 
-def draw_parts(nominal, spreads, count, rng):
-    """Parameter sets of count parts drawn about the nominal ones.
+def draw_parts(spreads, count, rng):
+    """Parameter sets of count parts drawn from the mismatch samples.
 
     spreads holds the mismatch samples of the block benches: ota_offset and
     cmp_offset (V), and bit_current (samples x 6, A). Offsets are drawn as
