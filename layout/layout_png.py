@@ -1,5 +1,5 @@
 # ============================================================================
-# tia_core_png.py         generates doc/tia_core_layout.png from the core GDS
+# layout_png.py           generates doc/CELL_layout.png from a block GDS
 # ============================================================================
 
 import os
@@ -7,8 +7,6 @@ import sys
 
 import klayout.lay as lay
 
-GDS = "build/layout/tia_core.gds"
-PNG = "doc/tia_core_layout.png"
 LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                                 "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
@@ -31,11 +29,16 @@ WIDTH = 700
 
 
 def main():
-    if not os.path.exists(GDS):
-        sys.exit(f"{GDS} is missing: run make layout first")
+    if len(sys.argv) != 2:
+        sys.exit("usage: layout_png.py CELL")
+    cell = sys.argv[1]
+    gds = f"build/layout/{cell}.gds"
+    png = f"doc/{cell}_layout.png"
+    if not os.path.exists(gds):
+        sys.exit(f"{gds} is missing: run make layout first")
 
     view = lay.LayoutView()
-    view.load_layout(GDS, True)
+    view.load_layout(gds, True)
     if os.path.exists(LAYER_PROPERTIES):
         view.load_layer_props(LAYER_PROPERTIES)
     view.max_hier()
@@ -52,9 +55,12 @@ def main():
     view.set_config("text-visible", "false")
     box = view.cellview(0).cell.dbbox().enlarged(2.0)
     height = int(WIDTH * box.height() / box.width())
-    os.makedirs(os.path.dirname(PNG), exist_ok=True)
-    view.save_image_with_options(PNG, WIDTH, height, 0, 0, 0, box, False)
-    print(f"wrote {PNG} ({os.path.getsize(PNG) // 1024} kB)")
+    os.makedirs(os.path.dirname(png), exist_ok=True)
+    view.save_image_with_options(png, WIDTH, height, 0, 0, 0, box, False)
+    size = os.path.getsize(png)
+    print(f"wrote {png} ({size // 1024} kB)")
+    if size > 300 * 1024:
+        sys.exit(f"{png} is over 300 kB")
 
 
 if __name__ == "__main__":
