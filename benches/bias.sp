@@ -4,7 +4,8 @@ tia_bias block bench: output currents, supply, headroom, start-up
 * ============================================================================
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../build/xschem/tia_bias.spice
+.include ../build/xschem/tia_bias_schematic.spice
+.include ../build/xschem/tia_dac.spice
 .param vdd=1.8
 
 * ----------------------------------------------------------------------------
@@ -13,6 +14,7 @@ tia_bias block bench: output currents, supply, headroom, start-up
 
 vdd_load  vdd_load  0  {vdd}
 vdd_pin   vdd_pin   0  {vdd}
+vdd_dac   vdd_dac   0  {vdd}
 iref_load  0  ibias_load  10u
 iref_pin   0  ibias_pin   10u
 
@@ -20,20 +22,25 @@ ven  en_src  0  pwl(0 0 2u 0 2.001u {vdd})
 ren  en_src  en  50
 
 * ----------------------------------------------------------------------------
-* Tree with loads like its blocks
+* Schematic tree with its blocks' own loads
 * ----------------------------------------------------------------------------
 
-xload  vdd_load 0 ibias_load en ota cmfb dac tia_bias
+* The device probes below need the schematic, so this copy goes by its own
+* name. The OTA and CMFB take their bias in their own diodes (tia_ota XM12,
+* tia_cmfb XM9), and the DAC in its resistor and replica, placed whole with
+* the code at zero, its inputs at 0.88 V and its dump on a supply of its own.
+xload  vdd_load 0 ibias_load en ota cmfb dac tia_bias_schematic
 
-* OTA and CMFB take their bias in an NMOS diode. The DAC pin sits a resistor
-* drop above its diode, near 1.05 V.
 vm_ota   ota   ota_l   0
 vm_cmfb  cmfb  cmfb_l  0
 vm_dac   dac   dac_l   0
-xd_ota   ota_l   ota_l   0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=4
-xd_cmfb  cmfb_l  cmfb_l  0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=4
-xr_dac   dac_l   dac_d   0   sky130_fd_pr__res_high_po_0p35 L=36
-xd_dac   dac_d   dac_d   0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=4
+xd_ota   ota_l   ota_l   0 0 sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+xd_cmfb  cmfb_l  cmfb_l  0 0 sky130_fd_pr__nfet_01v8 L=1 W=11.3 nf=2
++ ad=1.6385 as=3.277 pd=11.88 ps=23.76
+vdac_in  dac_in  0  0.88
+vdac_lo  dac_lo  0  0
+xdac     vdd_dac 0 dac_in dac_in dac_lo dac_lo dac_lo dac_lo dac_lo dac_lo dac_lo dac_l en tia_dac
 
 * ----------------------------------------------------------------------------
 * Tree with its outputs forced to 0.4, 0.7, 1.0 and 1.1 V in turn

@@ -4,7 +4,7 @@ thule-null calibration, whole circuit with the state machine
 * ============================================================================
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8 iin=0 t_en=1u t_rst=1.53u
+.param vdd=1.8 iin=0 t_en=1u t_rst=1.53u t_on=1
 .include cal_circuit.inc
 
 * Times reach the control block through .csparam, which takes the last
@@ -16,7 +16,7 @@ thule-null calibration, whole circuit with the state machine
 .control
 set num_threads=1
 save v(outp) v(outm) v(done) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ i(vdd) i(vddl) v(xdut.xblocks.xcmp.clk_gated)
++ i(vdd) i(vddl) i(vref) v(xdut.xblocks.xcmp.clk_gated)
 tran 0.5n $&t_stop_cs 0 2n
 
 let vhalf = vdd_cs / 2
@@ -33,6 +33,7 @@ let t_c = t_done + 0.2u
 let t_d = t_done + 1.2u
 meas tran vout_after avg vout from=$&t_c to=$&t_d
 meas tran i_ip avg i(vdd) from=$&t_c to=$&t_d
+meas tran i_ref avg i(vref) from=$&t_c to=$&t_d
 meas tran i_logic avg i(vddl) from=$&t_c to=$&t_d
 
 * final code, sign and magnitude, from the last time point
@@ -53,7 +54,7 @@ end
 let offset_before_mv = 1000 * vout_before
 let offset_after_mv = 1000 * vout_after
 let done_us = 1e6 * (t_done - t_en_cs)
-let power_mw = -1000 * vdd_cs * i_ip
+let power_mw = -1000 * vdd_cs * (i_ip + i_ref)
 let logic_supply_ua = -1e6 * i_logic
 echo "offset_before_mv = $&offset_before_mv"
 echo "offset_after_mv = $&offset_after_mv"

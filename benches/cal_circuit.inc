@@ -9,11 +9,13 @@
 * Supplies and references
 * ----------------------------------------------------------------------------
 
-* The logic buffers get their own source, so their current is logged apart.
+* The logic buffers and the reference get their own sources, so their
+* currents are logged apart.
 vdd    vdd    0  {vdd}
 vddl   vddl   0  {vdd}
+vref   vref   0  {vdd}
 vcm    cm     0  0.9
-iref   vdd    ibias_s 10u
+iref   vref   ibias_s 10u
 rref   ibias_s ibias  50
 
 * ----------------------------------------------------------------------------
@@ -33,7 +35,7 @@ cmixm  inm cm   2p
 
 vclk   clk_s  0  pulse(0 {vdd} 0 1n 1n 124n 250n)
 rclk   clk_s  clk  50
-ven    en_s   0  pulse(0 {vdd} {t_en} 1n 1n 1 2)
+ven    en_s   0  pulse(0 {vdd} {t_en} 1n 1n {t_on} 2)
 ren    en_s   en   50
 vrst   rst_s  0  pulse(0 {vdd} {t_rst} 1n 1n 1 2)
 rrst   rst_s  rst_n 50

@@ -42,7 +42,7 @@ rlow   low_s  low  50
 * The drawn core is extracted for capacitance only, so its operating point is
 * that of the schematic. The schematic blocks are placed here by name because
 * the extracted core renumbers its devices, which @m probes cannot follow.
-xota      vdd 0 inp inm outp outm cmc ib_ota  tia_ota
+xota      vdd 0 inp inm outp outm cmc ib_ota en tia_ota
 xcmfb     vdd 0 outp outm cm cmc ib_cmfb      tia_cmfb
 xfeedback 0 inp inm outp outm                 tia_feedback
 xdac      vdd 0 inp inm low low low low low low low ib_dac en tia_dac

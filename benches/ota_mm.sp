@@ -14,6 +14,7 @@ vdd     vdd  0        {vdd}
 vcm     cm   0        0.9
 iota    vdd  ib_ota   10u
 icmfb   vdd  ib_cmfb  10u
+ven     en   0        {vdd}
 
 * ----------------------------------------------------------------------------
 * Mixer model, one side each, no input current
@@ -28,7 +29,7 @@ cmixm   inm  cm  2p
 * Core with both loops closed, and the next filter's load
 * ----------------------------------------------------------------------------
 
-xcore   vdd 0 inp inm outp outm outp outm cm ib_ota ib_cmfb tia_core
+xcore   vdd 0 inp inm outp outm outp outm cm ib_ota ib_cmfb en tia_core
 cloadp  outp  0  2p
 cloadm  outm  0  2p
 

@@ -47,7 +47,7 @@ proc mos {name type x y w l nf {flip 0}} {
     }
     set dev($name,gates) {}
     for {set k 0} {$k < $nf} {incr k} {
-        lappend dev($name,gates) [expr {$x + $poly + $k * $pitch + $l / 2}]
+        lappend dev($name,gates) [expr {$x + $poly + $k * $pitch + $l / 2.0}]
     }
     set dev($name,gx1) [expr {$x + $poly}]
     set dev($name,gx2) [expr {$x + $poly + ($nf - 1) * $pitch + $l}]

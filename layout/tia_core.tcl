@@ -63,11 +63,13 @@ foreach {k net y} {1 outm 25.6  8 outp 26.6  7 inp 27.6  2 inm 27.6} {
 # Lower band: CMFB sinks and bias diode
 # ----------------------------------------------------------------------------
 
-mos cm5 nfet_01v8 -8.45 31 6 2 1
-mos cm6 nfet_01v8 -4.87 31 6 2 1
-mos cm9 nfet_01v8 -1.29 31 4 2 1
-mos cm8 nfet_01v8  2.29 31 6 2 1 1
-mos cm7 nfet_01v8  5.87 31 6 2 1 1
+# L is given as 1.0, because the helper halves it for the gate vias and Tcl
+# halves an integer 1 to 0.
+mos cm5 nfet_01v8 -10.755 31 6 1.0 3
+mos cm6 nfet_01v8  -6.095 31 6 1.0 3
+mos cm9 nfet_01v8  -1.435 31 5.65 1.0 2
+mos cm8 nfet_01v8   1.935 31 6 1.0 3 1
+mos cm7 nfet_01v8   6.595 31 6 1.0 3 1
 
 mirror_bank {cm5 sa  cm6 sb  cm8 sd  cm7 sc} cm9 ib_cmfb 34.0 32.2
 
@@ -114,9 +116,9 @@ mos m10 nfet_01v8  13.885 52 20 2 6
 mirror_bank {m9 op_p  m11 tail  m13 pfix  m10 op_m} m12 ib_ota 54.6 53.2
 
 # Substrate taps within the latch-up distance of every n-diffusion
-tapring ptap -10.6 30.0 10.6 51.25
+tapring ptap -11.4 30.0 11.4 51.25
 tapring ptap -28.6 51.25 28.6 73.6
-foreach {x y} {-10.6 32.2  10.6 32.2  -28.6 53.2  28.6 53.2} {
+foreach {x y} {-11.4 32.2  11.4 32.2  -28.6 53.2  28.6 53.2} {
     via via1 $x $y
     point vss $y $x
 }
@@ -154,10 +156,27 @@ foreach x {-10.3 10.3} {
 }
 
 trunk tail  0.0  {54.6 77.4 94.4}
-trunk n1m  -5.5  {79.0 96.0 115.0 134.58}
-trunk n1p   5.5  {80.6 97.6 115.0 134.58}
-trunk cmc  -2.0  {42.8 112.63}
-trunk dump  2.0  {44.4 115.0}
+trunk n1m  -5.5  {79.0 96.0 115.0 130.0 134.58}
+trunk n1p   5.5  {80.6 97.6 115.0 130.0 134.58}
+
+# CM control and dump as mirrored pairs of trunks, so that each couples
+# equally to n1m and n1p. Only the right dump trunk meets its diode, and the
+# left one stops without a via, clear of the pfix pad at 115.0.
+foreach side {-1 1} {
+    trunk cmc [expr {1.0 * $side}] {42.8 112.63}
+}
+trunk dump -2.0 {44.4}
+rect metal3 -2.3 44.4 -1.7 115.3
+trunk dump  2.0 {44.4 115.0}
+
+# The CM diodes are not twins: cm10 (cmc) lies beside the n1m trunk and
+# cm11 (dump) beside n1p. A short m3 strip of the other net over each one's
+# outer drain evens this out, dump on the left (from the stub) and cmc on the
+# right (from the gate track).
+rect metal3 -4.9 114.7  -1.7 115.3
+rect metal3 -4.9 112.33 -4.3 117.5
+rect metal3  4.3 112.33  4.9 117.5
+via via2 4.6 112.63 0.4 0.4
 
 # ----------------------------------------------------------------------------
 # Upper band: stage-1 loads, stage-2 PMOS and CMFB diodes in one n-well
@@ -198,6 +217,20 @@ sd m14 drain pfix 115.0
 set ypfix [expr {$dev(loadp2,top) + 0.05}]
 trunk pfix -0.495 [list 115.0 $ypfix]
 trunk pfix 12.74 [list 54.6 $ypfix]
+
+# Power-down switches, n1m and n1p to vdd while en is low. Each source
+# reaches the tap ring in m2, because a vdd track at 130.0 would cross the
+# drain tracks.
+foreach {name x flip node} {men1 -7.5 1 n1m  men2 6.06 0 n1p} {
+    mos $name pfet_01v8 $x 129.0 1 0.5 1 $flip
+    gate $name bottom en
+    sd $name drain $node 130.0
+    set xs $dev($name,source)
+    via metal1 $xs 130.0 0.26 0.4
+    via via1 $xs 130.0
+    via via1 $xs 131.8
+    rect metal2 [expr {$xs - 0.2}] 129.7 [expr {$xs + 0.2}] 132.1
+}
 
 # Stage 2
 foreach {name input output x} {m7 n1m op_p -24.7  m8 n1p op_m 24.7} {
@@ -279,6 +312,7 @@ foreach {net layer x y} {
     vcm      metal2   0.0    48.765
     ib_ota   metal2   0.0    52.115
     ib_cmfb  metal2  -3.0    31.115
+    en       metal2   0.0    129.13
 } {
     pin $net $layer $x $y
 }

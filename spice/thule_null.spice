@@ -16,7 +16,7 @@
 
 .subckt thule_null_blocks vdd vss inp inm outp outm op_p op_m vcm ibias en
 + code6 code5 code4 code3 code2 code1 code0 clk cmp_en cmp
-xcore  vdd vss inp inm op_p op_m outp outm vcm ib_ota ib_cmfb tia_core
+xcore  vdd vss inp inm op_p op_m outp outm vcm ib_ota ib_cmfb en tia_core
 xdac   vdd vss inp inm code6 code5 code4 code3 code2 code1 code0 ib_dac en tia_dac
 xcmp   vdd vss outp outm clk cmp_en cmp tia_comparator
 xbias  vdd vss ibias en ib_ota ib_cmfb ib_dac tia_bias

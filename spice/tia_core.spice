@@ -32,8 +32,8 @@ xcfm   inm   outp  sky130_fd_pr__cap_mim_m3_1  w=24.4 l=24.4 mf=1
 * Core
 * ----------------------------------------------------------------------------
 
-.subckt tia_core vdd vss inp inm op_p op_m outp outm vcm ib_ota ib_cmfb
-xota       vdd vss inp inm op_p op_m cmc ib_ota   tia_ota
+.subckt tia_core vdd vss inp inm op_p op_m outp outm vcm ib_ota ib_cmfb en
+xota       vdd vss inp inm op_p op_m cmc ib_ota en tia_ota
 xcmfb      vdd vss outp outm vcm cmc ib_cmfb      tia_cmfb
 xfeedback  vss inp inm outp outm                  tia_feedback
 .ends

@@ -186,3 +186,30 @@ C {devices/lab_pin.sym} 1520 680 0 1 {name=l75 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 1520 620 0 1 {name=l76 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1480 650 0 0 {name=l77 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1520 650 0 1 {name=l78 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 450 0 0 {name=M19 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2020 420 0 1 {name=l79 sig_type=std_logic lab=ib_ota}
+C {devices/lab_pin.sym} 2020 480 0 1 {name=l80 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1980 450 0 0 {name=l81 sig_type=std_logic lab=en_n}
+C {devices/lab_pin.sym} 2020 450 0 1 {name=l82 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 450 0 0 {name=M20 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2520 420 0 1 {name=l83 sig_type=std_logic lab=ib_cmfb}
+C {devices/lab_pin.sym} 2520 480 0 1 {name=l84 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2480 450 0 0 {name=l85 sig_type=std_logic lab=en_n}
+C {devices/lab_pin.sym} 2520 450 0 1 {name=l86 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 450 0 0 {name=M21 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3020 420 0 1 {name=l87 sig_type=std_logic lab=ib_dac}
+C {devices/lab_pin.sym} 3020 480 0 1 {name=l88 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2980 450 0 0 {name=l89 sig_type=std_logic lab=en_n}
+C {devices/lab_pin.sym} 3020 450 0 1 {name=l90 sig_type=std_logic lab=vss}
+T {output pulls: en low empties the block diodes at once,
+so no stage-1 node floats. L 0.5 keeps the off leakage
+at fast under 0.01% of 10 uA} 2000 530 0 0 0.2 0.2 {}

@@ -23,7 +23,7 @@ C {devices/lab_pin.sym} 220 70 0 0 {name=l0_D lab=cmc}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l0_G lab=outp}
 C {devices/lab_pin.sym} 220 130 0 0 {name=l0_S lab=sa}
 C {devices/lab_pin.sym} 220 100 0 0 {name=l0_B lab=vss}
-T {sense outp 16/1.5: 15 uA in weak inversion} 260 145 0 0 0.2 0.2 {}
+T {sense outp 16/1.5: 15 uA, moderate inversion, gm/Id near 16} 260 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 100 0 0 {name=M2 L=1.5 W=16 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -61,7 +61,7 @@ C {devices/lab_pin.sym} 900 370 0 0 {name=l5_P lab=sc}
 C {devices/lab_pin.sym} 900 430 0 0 {name=l5_M lab=sd}
 C {devices/lab_pin.sym} 880 400 0 0 {name=l5_B lab=vss}
 T {degeneration} 960 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=M5 L=2 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=M5 L=1 W=18 nf=3 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -69,8 +69,8 @@ C {devices/lab_pin.sym} 1620 370 0 0 {name=l6_D lab=sa}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=l6_G lab=ib}
 C {devices/lab_pin.sym} 1620 430 0 0 {name=l6_S lab=vss}
 C {devices/lab_pin.sym} 1620 400 0 0 {name=l6_B lab=vss}
-T {sink 15 uA: 1.5 units} 1660 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 400 0 0 {name=M6 L=2 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {sink 15 uA: 18/1, 1.5 times the diode, saturated at slow with 0.25 V on each output} 1660 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 400 0 0 {name=M6 L=1 W=18 nf=3 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} 2280 400 0 0 {name=l7_G lab=ib}
 C {devices/lab_pin.sym} 2320 430 0 0 {name=l7_S lab=vss}
 C {devices/lab_pin.sym} 2320 400 0 0 {name=l7_B lab=vss}
 T {sink} 2360 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=M7 L=2 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=M7 L=1 W=18 nf=3 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 180 700 0 0 {name=l8_G lab=ib}
 C {devices/lab_pin.sym} 220 730 0 0 {name=l8_S lab=vss}
 C {devices/lab_pin.sym} 220 700 0 0 {name=l8_B lab=vss}
 T {sink} 260 745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 700 0 0 {name=M8 L=2 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 900 700 0 0 {name=M8 L=1 W=18 nf=3 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -97,7 +97,7 @@ C {devices/lab_pin.sym} 880 700 0 0 {name=l9_G lab=ib}
 C {devices/lab_pin.sym} 920 730 0 0 {name=l9_S lab=vss}
 C {devices/lab_pin.sym} 920 700 0 0 {name=l9_B lab=vss}
 T {sink} 960 745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 700 0 0 {name=M9 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1600 700 0 0 {name=M9 L=1 W=11.3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -105,7 +105,7 @@ C {devices/lab_pin.sym} 1620 670 0 0 {name=l10_D lab=ib}
 C {devices/lab_pin.sym} 1580 700 0 0 {name=l10_G lab=ib}
 C {devices/lab_pin.sym} 1620 730 0 0 {name=l10_S lab=vss}
 C {devices/lab_pin.sym} 1620 700 0 0 {name=l10_B lab=vss}
-T {reference diode: 10 uA from tia_bias} 1660 745 0 0 0.2 0.2 {}
+T {reference diode 11.3/1 for 10 uA: the sinks sit near 0.3 V against its 0.7 V and lose 6% at L 1, so the ratio is trimmed for the static output CM} 1660 745 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 700 0 0 {name=M10 L=0.7 W=21 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -114,7 +114,7 @@ C {devices/lab_pin.sym} 2320 730 0 0 {name=l11_D lab=cmc}
 C {devices/lab_pin.sym} 2280 700 0 0 {name=l11_G lab=cmc}
 C {devices/lab_pin.sym} 2320 670 0 0 {name=l11_S lab=vdd}
 C {devices/lab_pin.sym} 2320 700 0 0 {name=l11_B lab=vdd}
-T {CM diode 30 uA: half of each OTA CM load, same L so the ratio holds} 2360 745 0 0 0.2 0.2 {}
+T {CM diode 31 uA: half of each OTA CM load, same L so the ratio holds} 2360 745 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1000 0 0 {name=M11 L=0.7 W=21 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

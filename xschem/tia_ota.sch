@@ -16,6 +16,7 @@ C {devices/opin.sym} -200 -30 0 0 {name=p5 lab=op_p}
 C {devices/opin.sym} -200 0 0 0 {name=p6 lab=op_m}
 C {devices/ipin.sym} -200 30 0 0 {name=p7 lab=cmc}
 C {devices/iopin.sym} -200 60 0 0 {name=p8 lab=ib}
+C {devices/ipin.sym} -200 90 0 0 {name=p9 lab=en}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=M1 L=0.7 W=168 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -42,7 +43,7 @@ C {devices/lab_pin.sym} 1620 130 0 0 {name=l2_D lab=n1m}
 C {devices/lab_pin.sym} 1580 100 0 0 {name=l2_G lab=pfix}
 C {devices/lab_pin.sym} 1620 70 0 0 {name=l2_S lab=vdd}
 C {devices/lab_pin.sym} 1620 100 0 0 {name=l2_B lab=vdd}
-T {fixed load 35 uA: under half the branch, so the CM loop starts from either rail; W sets the CMFB share that balances the DDA at vcm} 1660 145 0 0 0.2 0.2 {}
+T {fixed load 36 uA: under half the branch, so the CM loop starts from either rail; W sets the CMFB share that balances the DDA at vcm} 1660 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 100 0 0 {name=M4 L=0.7 W=24.2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -60,7 +61,7 @@ C {devices/lab_pin.sym} 220 430 0 0 {name=l4_D lab=n1m}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l4_G lab=cmc}
 C {devices/lab_pin.sym} 220 370 0 0 {name=l4_S lab=vdd}
 C {devices/lab_pin.sym} 220 400 0 0 {name=l4_B lab=vdd}
-T {CM load 65 uA: twice the CMFB diode, at its L of 0.7} 260 445 0 0 0.2 0.2 {}
+T {CM load 62 uA: twice the CMFB diode, at its L of 0.7} 260 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 400 0 0 {name=M6 L=0.7 W=42 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -160,3 +161,20 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1300 0 0 {name=C2 model=cap_mim_m3_1 W=21.
 C {devices/lab_pin.sym} 900 1270 0 0 {name=l17_c0 lab=zm}
 C {devices/lab_pin.sym} 900 1330 0 0 {name=l17_c1 lab=op_m}
 T {Miller} 960 1345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1600 0 0 {name=MEN1 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 220 1630 0 0 {name=l18_D lab=n1m}
+C {devices/lab_pin.sym} 180 1600 0 0 {name=l18_G lab=en}
+C {devices/lab_pin.sym} 220 1570 0 0 {name=l18_S lab=vdd}
+C {devices/lab_pin.sym} 220 1600 0 0 {name=l18_B lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1600 0 0 {name=MEN2 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 1630 0 0 {name=l19_D lab=n1p}
+C {devices/lab_pin.sym} 880 1600 0 0 {name=l19_G lab=en}
+C {devices/lab_pin.sym} 920 1570 0 0 {name=l19_S lab=vdd}
+C {devices/lab_pin.sym} 920 1600 0 0 {name=l19_B lab=vdd}
+T {stage-2 gates to vdd while en is low, so the outputs never float high; standard Vt for low leakage} 260 1645 0 0 0.2 0.2 {}

@@ -78,10 +78,11 @@ def expand(path, listed):
     return lines
 
 
-def kit_cells(lines):
-    """Subcircuits of the standard cells that the deck places."""
+def kit_cells(lines, listed):
+    """Subcircuits of the standard cells that the deck places and the sign-off
+    netlist does not hold (a listed kit cell comes extracted from there)."""
     wanted = {match.lower() for line in lines if not line.lstrip().startswith("*")
-              for match in KIT_CELL.findall(line)}
+              for match in KIT_CELL.findall(line)} - {name.lower() for name in listed}
     if not wanted:
         return []
     if not KIT_NETLIST.is_file():
@@ -107,7 +108,7 @@ def write_deck(source, folder, header, netlist):
     lines = expand(ROOT / source, listed)
     end = max((index for index, line in enumerate(lines) if line.strip().lower() == ".end"),
               default=len(lines))
-    lines[end:end] = kit_cells(lines) + [f".include {header}", f".include {netlist}"]
+    lines[end:end] = kit_cells(lines, listed) + [f".include {header}", f".include {netlist}"]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     deck = folder / "deck.sp"
