@@ -17,7 +17,10 @@ thule-null calibration, whole circuit with the state machine
 set num_threads=1
 save v(outp) v(outm) v(done) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + i(vdd) i(vddl) i(vref) v(xdut.xblocks.xcmp.clk_gated)
-tran 0.5n $&t_stop_cs 0 2n
+* Every clock and code edge is a breakpoint, so the step cap only sets the
+* spacing between edges. A cap of 2 ns gave the same figures at 1.7 times the
+* run time.
+tran 0.5n $&t_stop_cs 0 10n
 
 let vhalf = vdd_cs / 2
 let vout = v(outp) - v(outm)

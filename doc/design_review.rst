@@ -224,3 +224,111 @@ results.
        an LSB either side of boundaries.
      - Row ``logic_bench``, with the case file that the model writes
        (``make cases``).
+
+4. Findings on the drawn leaves, standby and tracking
+=====================================================
+
+The plan to draw the comparator, the bias tree and the DAC, to repair the
+standby current and to add a tracking mode was reviewed in the same way, and
+the built circuit was read and simulated at tt, slow and fast as a review
+does. The table below keeps each finding with the run or row that covers it.
+Runs S5, T3, K1 and B1 are named in the README's results. Three findings wait
+for later steps: DR-21 for the tracking mode, and DR-25 and the DAC's part of
+DR-22 for the drawn DAC. They are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-20
+     - With en falling after a calibration the circuit draws 82.8 uA at tt,
+       with outp and outm near vdd, because ib_ota and ib_cmfb drain slowly
+       and M7 and M8 drive the outputs high. The bench's reference was
+       counted in the supply current.
+     - serious
+     - tia_bias pulls ib_ota, ib_cmfb and ib_dac to vss while en is low,
+       and tia_ota holds its second-stage gates at vdd (an en pin on
+       tia_ota and tia_core). The standby bench feeds the reference from
+       its own source and prints it apart, with the output common mode.
+     - Rows ``standby_current`` (tt, slow) and ``standby_current_fast``
+       (standby bench, run S5).
+   * - DR-21
+     - A tracking check that reads the output passes with a dead loop.
+     - serious
+     - The tracking deck's figure is the signed code change 12 us after
+       done, at +10 uA with a +1.5 uA step.
+     - Not built yet (tracking mode).
+   * - DR-22
+     - Benches that probe devices by name lose them once a leaf is drawn,
+       because the extraction renumbers devices.
+     - serious
+     - ``make netlist`` writes tia_bias under the name
+       tia_bias_schematic, which the bias bench places for its probes.
+       The headroom bench places the OTA and CMFB schematics, which are
+       not listed cells. The DAC's part is not built yet.
+     - Row ``dr5_bias_headroom`` with tia_bias drawn (run S5).
+   * - DR-23
+     - The run time of the drawn leaves and the tracking deck was not
+       budgeted.
+     - serious
+     - The first calibration with the comparator, the bias tree and the
+       buffers extracted was timed, and each bench's minutes leave room
+       for a host three times slower.
+     - CI time in the README (run S5).
+   * - DR-24
+     - An A B B A comparator row cannot mirror its routes, which gives
+       about 10 mV of offset.
+     - serious
+     - The input pair is a two-by-two cross-coupled quad (M1 M2 over M2
+       M1), and every route of one integration node mirrors its twin.
+     - Row ``comparator_decision`` on the extracted comparator (run K1).
+   * - DR-25
+     - At slow with the inputs at 0.90 V the bit 0 to 2 switches of the
+       DAC drop 50.2, 49.5 and 47.7 mV, and the bench holds 0.88 V only.
+     - minor
+     - Wider bit 0 to 2 switches and a 0.90 V case in the DAC bench.
+     - Not built yet (drawn DAC).
+   * - DR-26
+     - At slow with +/-25 uA in, a CMFB sink is in triode and the output
+       common mode rises 13.8 mV.
+     - minor
+     - Sinks of 18/1 um, the diode trimmed to 11.3/1 um for the static
+       output common mode.
+     - Rows ``dr26_ota_headroom_signal`` and ``dr26_cmfb_headroom_signal``
+       (headroom bench, +/-25 uA, every corner), and ``cm_startup``
+       (run S5).
+   * - DR-27
+     - The bias bench loaded its outputs with nfet_01v8_lvt diodes, not the
+       blocks' own.
+     - minor
+     - The bias bench loads ib_ota and ib_cmfb with the nfet_01v8 diodes of
+       tia_ota and tia_cmfb, and ib_dac with a whole tia_dac at code zero.
+     - Row ``dr5_bias_headroom`` (run S5).
+   * - DR-28
+     - cmc couples 4.38 fF to n1m and 2.95 fF to n1p, and dump 0.48 fF and
+       1.96 fF, which turns the CM correction into a differential error.
+     - minor
+     - cmc and dump each run as a mirrored pair of trunks, with two short
+       mirrored strips at the CM diodes. The couplings are now 3.74 and
+       3.76 fF for cmc and 2.17 and 2.18 fF for dump.
+     - Row ``supply_gain`` and its mismatch row (run S5, against run S4).
+   * - DR-29
+     - Sizing notes disagreed with the devices.
+     - minor
+     - The CMFB pair's note gives moderate inversion, and the load notes
+       give 62 uA in each CM load, 31 uA in the CMFB diode and 36 uA in
+       each fixed load.
+     - Read in the schematics.
+
+The minor findings that the plan took in are built as follows. The bias
+tree's output copies are PMOS, interdigitated with the diodes M3 and M4 that
+they mirror (run B1). clk_gated is labelled on metal in the comparator's top
+cell, and the calibration bench probes it on the extracted block (run S5).
+bias_output_error holds each output at 0.4 V and at 1.1 V (run B1). The DAC's
+device type and dummies, and the synchronizer of track and the times at which
+the reader may track, wait for the DAC and the tracking mode.

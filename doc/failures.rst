@@ -284,3 +284,113 @@ test and the flow script were brought up, each on its own bench with
      - The specification's slow corner is cold, and at 1.6 V the cold
        ss Liberty leaves 0.4 ns less setup slack on this block.
      - ss at 1.60 V and -40 C.
+
+5. Power-down and the drawn comparator and bias tree
+====================================================
+
+The failures below were met while the enable was made to power every block
+down, the CMFB was sized for signal swing, and the comparator and the bias
+tree were drawn. Trial figures come from ``signoff sim`` of one bench at one
+corner on the working tree, and layout failures from ``signoff extract`` and
+``signoff run`` of each block's own configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 30 26
+
+   * - Block
+     - Symptom
+     - Cause
+     - Fix
+   * - thule_null
+     - With en falling 1.5 us after done, the circuit drew 82.8 uA from vdd
+       at tt and 101.6 uA at fast, with outp and outm near vdd.
+     - en pulled only the bias tree's own gates. ib_ota and ib_cmfb drained
+       slowly through their diodes, the stage-1 nodes fell and M7 and M8
+       drove the outputs high, into Rf and the mixer.
+     - tia_bias pulls ib_ota, ib_cmfb and ib_dac to vss while en is low
+       (M19 to M21), and tia_ota holds n1m and n1p at vdd (MEN1, MEN2).
+       The standby current is 0.022 uA at tt and 0.61 uA at fast.
+   * - tia_cmfb
+     - At slow with +25 uA in, the sink under the DDA device whose gate
+       sits at the low output had vds - vdsat of -41.5 mV, in triode.
+     - With that device nearly off, its sink takes its whole 15 uA through
+       the 10 kOhm degeneration, which leaves it about 0.1 V against a
+       vdsat of 149 mV at 6/2 um.
+     - Sinks of 18/1 um (three fingers of 6/1). The margin is 25 mV at
+       slow with +/-25 uA, and 182 mV at rest.
+   * - tia_cmfb
+     - With the wider sinks the output common mode settled 19 mV above
+       vcm at tt and 23 mV at slow, and cm_startup failed on all six runs.
+     - The sinks sit near 0.3 V against the diode's 0.7 V. At L = 1 um
+       they lose about 6% of the 1.5 ratio, so the CM loads of the OTA
+       take less than the tail asks.
+     - The diode is trimmed to 11.3/1 um. The settled error is 1.2 mV at
+       tt, 3.5 mV at slow and 4.0 mV at fast.
+   * - tia_cmfb
+     - A trim found with plain ngspice (11.1 um for a 0.3 mV error) gave
+       -7.2 mV under signoff.
+     - signoff runs ngspice with ngbehavior=hsa, which the trial runs
+       lacked.
+     - Trials use signoff's own start-up file. 11.3 um gives -1.1, +1.5 and
+       -2.6 mV at tt, slow and fast.
+   * - thule_null
+     - The first whole calibration at tt with the comparator, the bias
+       tree and the buffers extracted took 341 s on this host with other
+       runs beside it, and CI was already over 30 minutes here.
+     - The step cap of 2 ns, not the extraction: the same run with every
+       new block as a schematic took 302 s beside the same load.
+     - A step cap of 10 ns, with every clock and code edge a breakpoint.
+       Every figure of the cal bench is unchanged to five digits, and the
+       run takes 123 s.
+   * - layout helpers
+     - DRC via.5a at the gate vias of every device of L = 1 um, in the
+       core, the comparator and the bias tree.
+     - The helper halved l in Tcl, which divides the integer 1 to 0, so
+       the vias sat on the poly edge. In the comparator the same slip made
+       the input quad asymmetric.
+     - The helper divides by 2.0. The GDS of every block is unchanged,
+       because each script had given its lengths as 1.0.
+   * - tia_core
+     - Magic met2.5 and met2.4 at the source vias of MEN1 and MEN2.
+     - The metal2 strap ended at the via centres.
+     - A strap 0.4 um wide that runs 0.3 um past each via.
+   * - tia_core
+     - Mirrored trunks left cmc at 3.88 and 3.23 fF to n1m and n1p, and
+       dump at 1.68 and 2.37 fF.
+     - The CM diodes themselves sit one beside each first-stage trunk.
+     - Two short mirrored metal3 strips over the diodes' outer drains.
+       The couplings are now equal within 0.03 fF.
+   * - tia_comparator
+     - LVS counted 16 NMOS in the layout against 15, with one finger of M0
+       left with an isolated gate.
+     - On 0.15 um fingers the generator alternates top and bottom gate
+       contacts, and the strap reached one side only.
+     - M0 is two mirrored single-finger halves, which LVS merges.
+   * - tia_comparator
+     - The extracted comparator decided at -0.49 mV at first and at
+       -1.0 mV after a change, against the 1 mV of comparator_decision.
+     - About 4 mV of offset for each fF of imbalance on the drain and latch
+       nodes: tail tracks beside one drain crossing, input crossings over
+       the devices, and an uneven latch crossing.
+     - Drain crossings between two tail tracks, input crossings below the
+       quad, set crossing over the n-well with a vss shield under latm.
+       The extracted offset is about -0.13 mV at tt.
+   * - tia_comparator
+     - DRC li.5, m1.4 and met1.4 at the ends of a tap stripe.
+     - The ring helper drawn as a line leaves its end contacts outside li
+       and m1.
+     - A stripe of its own in the comparator's script.
+   * - tia_comparator, tia_bias
+     - DRC m1.6 on the unused gate pads of the 0.15 and 0.35 um devices.
+     - The generator's pad is under the m1 minimum area.
+     - Each such pad is widened along the row.
+   * - tia_bias
+     - An average whose window ran past the end of the transient printed
+       -100 % as a figure in a trial of the block bench.
+     - ngspice returns exactly 0 for such an average, not a failed measure.
+     - The bench takes 0 as a failed measure.
+   * - tia_comparator, tia_bias
+     - Magic via.5a and via.4a at the gate vias of the 0.15 um switches.
+     - The gate bar is as wide as the gate, narrower than the via.
+     - An m1 pad under each such via.

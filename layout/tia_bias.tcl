@@ -42,8 +42,8 @@ proc dummy {name x y w l yvss} {
     mos $name nfet_01v8_lvt $x $y $w $l 1
     rect metal1 [expr {$x + 0.03}] [expr {$y + 0.05}] \
                 [expr {$x + $l + 0.55}] [expr {$y + $w + 0.83}]
-    via via1 [expr {$x + 0.29 + $l / 2}] $yvss
-    point vss $yvss [expr {$x + 0.29 + $l / 2}]
+    via via1 [expr {$x + 0.29 + $l / 2.0}] $yvss
+    point vss $yvss [expr {$x + 0.29 + $l / 2.0}]
 }
 
 # ============================================================================
@@ -53,8 +53,6 @@ proc dummy {name x y w l yvss} {
 drc off
 load tia_bias
 
-# The helpers halve l in Tcl, so a length is written 1.0 and never 1 to
-# keep the gate vias off integer division.
 set yn   2.3
 set ysw  8.6
 set ys   15.5

@@ -103,8 +103,6 @@ load tia_comparator
 # Drains sit in the middle of each unit. The two diagonals cross once, on
 # two m2 levels between two tail tracks, and every other route of drain_p
 # mirrors its drain_m twin.
-# l is written 1.0, because the helpers halve it for the gate vias and Tcl
-# divides integers to an integer.
 foreach {name x y input} {
     m1a -3.17 5.5 outp   m2a 0.3 5.5 outm
     m2b -3.17 0   outm   m1b 0.3 0   outp

@@ -63,8 +63,6 @@ foreach {k net y} {1 outm 25.6  8 outp 26.6  7 inp 27.6  2 inm 27.6} {
 # Lower band: CMFB sinks and bias diode
 # ----------------------------------------------------------------------------
 
-# L is given as 1.0, because the helper halves it for the gate vias and Tcl
-# halves an integer 1 to 0.
 mos cm5 nfet_01v8 -10.755 31 6 1.0 3
 mos cm6 nfet_01v8  -6.095 31 6 1.0 3
 mos cm9 nfet_01v8  -1.435 31 5.65 1.0 2
