@@ -158,6 +158,18 @@ def test_expand_drops_listed_cells_and_keeps_the_rest(tmp_path):
     assert f"x1 a {bench.ROOT}" in lines
 
 
+def test_kit_cells_copies_only_cells_the_netlist_lacks(tmp_path, monkeypatch):
+    kit = tmp_path / "kit.spice"
+    kit.write_text(".subckt sky130_fd_sc_hd__buf_2 A X\nx1 A X inv\n.ends\n"
+                   ".subckt sky130_fd_sc_hd__inv_1 A Y\n.ends\n")
+    monkeypatch.setattr(bench, "KIT_NETLIST", kit)
+    deck = ["xb1 a b sky130_fd_sc_hd__buf_2", "* sky130_fd_sc_hd__inv_1 in a comment"]
+    assert bench.kit_cells(deck, set()) == [".subckt sky130_fd_sc_hd__buf_2 A X", "x1 A X inv", ".ends"]
+    assert bench.kit_cells(deck, {"sky130_fd_sc_hd__buf_2"}) == []
+    with pytest.raises(bench.BenchError):
+        bench.kit_cells(["x1 a sky130_fd_sc_hd__nand_9"], set())
+
+
 def test_expand_fails_on_a_missing_include(tmp_path):
     (tmp_path / "deck.sp").write_text("title\n.include nowhere.spice\n.end\n")
     with pytest.raises(bench.BenchError):
