@@ -589,3 +589,78 @@ tt``), because the mismatch of the CM mirror reaches the output through the
 same 8 mV per uA. The comparator reads only the difference of the outputs,
 and the OTA headroom rows keep over 170 mV at every corner, so that spread
 is carried as a design figure and not as a row.
+
+5. After the power-down and the drawn leaves
+============================================
+
+The tables above are from run C5, before the enable was made to power every
+block down, the CMFB sinks were widened to 18/1 um with the diode trimmed to
+11.3/1 um, and the comparator and the bias tree were drawn. Run C6, ``make
+crossed`` of 2026-12-21 on commit e63fb4f, ran the same 36 benches with the
+core, the comparator, the bias tree and the buffers extracted. It took 1079 s
+on this host beside other runs, and every row was met at every crossing. The
+figures that the change moved are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure (run C6)
+     - X1
+     - X2
+     - X3
+     - X4
+   * - CMFB vds - vdsat after enable (mV)
+     - 181.7
+     - 237.6
+     - 181.7
+     - 238.6
+   * - CMFB vds - vdsat, +/-25 uA in (mV)
+     - 25.1
+     - 111.2
+     - 64.8
+     - 65.6
+   * - OTA vds - vdsat, +/-25 uA in (mV)
+     - 172.0
+     - 211.3
+     - 171.9
+     - 197.7
+   * - Bias tree vds - vdsat after enable (mV)
+     - 126.0
+     - 68.4
+     - 83.9
+     - 70.4
+   * - cm_settle_us, rail 0 and rail 1
+     - 0.446, 0.464
+     - 0.463, 0.480
+     - 0.438, 0.454
+     - 0.488, 0.510
+   * - Common-mode error at 10 us (mV)
+     - 3.50
+     - 2.39
+     - 2.95
+     - 4.70
+   * - Phase margin, worse loop (deg)
+     - 80.2
+     - 65.3
+     - 71.5
+     - 74.6
+   * - Supply gain at 1 MHz (dB)
+     - -75.8
+     - -77.3
+     - -78.1
+     - -75.0
+   * - Lowest transimpedance (dBOhm)
+     - 86.49
+     - 84.81
+     - 84.21
+     - 87.04
+   * - Noise at 500 kHz (pA/rtHz)
+     - 1.62
+     - 2.29
+     - 1.78
+     - 2.08
+
+The settled common-mode error is now at most 4.7 mV at any crossing, against
+4.33 mV in run C5, and the extracted comparator's offset without mismatch is
+-0.11 to -0.15 mV at the crossings.

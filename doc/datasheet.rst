@@ -43,9 +43,9 @@ The blocks are connected as shown below.
            +------- tia_dac (7-bit NMOS sinks) <-- code[6:0] <-- thule_null_cal <-- cmp
    ibias o--> tia_bias (cascode mirror tree) --> every bias current, gated by en
 
-The blocks and their views are given in the table below. The core (tia_core)
-is drawn and extracted, and the DAC, the comparator and the bias tree are
-simulated as schematics.
+The blocks and their views are given in the table below. The core
+(tia_core), the comparator and the bias tree are drawn and extracted, and the
+DAC is simulated as a schematic.
 
 .. list-table::
    :header-rows: 1
@@ -58,7 +58,8 @@ simulated as schematics.
      - drawn in tia_core
      - Two-stage Miller OTA, nfet_01v8_lvt input pair, pfet_01v8_lvt loads
        split into fixed and common-mode parts, Miller Cc with a nulling
-       resistor on each side
+       resistor on each side, second-stage gates held at vdd while en is
+       low
    * - tia_cmfb
      - drawn in tia_core
      - Continuous-time common-mode feedback built as a differential
@@ -71,13 +72,13 @@ simulated as schematics.
      - Sign and magnitude current-steering DAC, 0.25 uA an LSB, cascoded
        NMOS sinks switched to inp, inm or the dump
    * - tia_comparator
-     - schematic
+     - layout (Magic)
      - StrongARM latch with an SR latch on its outputs, clocked by clk AND
        cmp_en
    * - tia_bias
-     - schematic
+     - layout (Magic)
      - Wide-swing cascode mirror tree from the 10 uA reference, powered
-       down by en
+       down by en, which also pulls every output to vss
    * - thule_null_cal
      - SystemVerilog
      - Successive-approximation state machine of the trim
@@ -208,11 +209,14 @@ against passives are recorded in "thule-null crossed corners".
 =============================
 
 The table below gives every row of the specification with its limit, its
-worst figure and the corner of that figure. The source column says where the
-figure comes from. "Extracted core" means a whole-circuit run with the layout
-of tia_core extracted for capacitance and the DAC, the comparator and the bias
-tree as schematics, as the specification keeps them. Calibration rows give the
-worst of the test currents -10, 0 and +10 uA, and at tt also -3 and +5 uA.
+worst figure and the corner of that figure. The source column gives the
+netlist as signoff prints it. In every whole-circuit run the core, the
+comparator, the bias tree and the logic's output buffers are their layouts
+extracted for capacitance and the DAC is its schematic, as the specification
+keeps it, so signoff prints such a figure "on the schematic" and names tia_dac
+as the only block without an extracted layout. "Layout" is a drawn block alone
+in its own configuration. Calibration rows give the worst of the test
+currents -10, 0 and +10 uA, and at tt also -3 and +5 uA.
 
 .. list-table::
    :header-rows: 1
@@ -228,123 +232,142 @@ worst of the test currents -10, 0 and +10 uA, and at tt also -3 and +5 uA.
      - within +/-25 mV
      - -4.95 mV
      - tt, -3 uA
-     - extracted core
-     - S4
+     - schematic (DAC)
+     - S5
    * - Output offset before trim (reported)
      - none
      - 219.1 mV
      - slow
-     - extracted core
-     - S4
+     - schematic (DAC)
+     - S5
    * - Calibration done, from enable
      - at most 20 us
      - 16.0 us
      - every corner
-     - extracted core
-     - S4
+     - schematic (DAC)
+     - S5
    * - Power after calibration, 1.8 V, 27 C
      - at most 3 mW
      - 1.16 mW
      - tt
-     - extracted core
-     - S4
+     - schematic (DAC)
+     - S5
    * - Transimpedance, 10 kHz to 1.3 MHz, lowest
      - at least 84 dBOhm
      - 84.82 dBOhm
      - fast
-     - extracted core
-     - S4
+     - schematic (DAC)
+     - S5
    * - Transimpedance, 10 kHz to 1.3 MHz, highest
      - at most 88 dBOhm
      - 86.81 dBOhm
      - slow
-     - extracted core
-     - S4
+     - schematic (DAC)
+     - S5
    * - Input noise at 500 kHz, DAC at mid-code
      - at most 3 pA/rtHz
      - 2.28 pA/rtHz
      - fast
-     - extracted core
-     - S4
+     - schematic (DAC)
+     - S5
    * - Phase margin, worse of both loops
      - at least 50 deg
-     - 65.3 deg
+     - 65.4 deg
      - fast
-     - extracted core
-     - S4
+     - schematic (DAC)
+     - S5
    * - Supply gain at 1 MHz
      - at most -30 dB
-     - -76.3 dB
+     - -75.8 dB
      - slow
-     - extracted core
-     - S4
+     - schematic (DAC)
+     - S5
    * - Supply gain at 1 MHz, 20 mismatch samples
      - at most -30 dB
-     - -60.1 dB
+     - -59.0 dB
      - tt
-     - extracted core
-     - S4
+     - schematic (DAC)
+     - S5
    * - Supply gain at 1 MHz (stretch)
      - at most -40 dB
-     - -76.3 dB
+     - -75.8 dB
      - slow
-     - extracted core
-     - S4
+     - schematic (DAC)
+     - S5
    * - THD, 1 Vpp at 200 kHz (stretch)
      - at most -50 dB
-     - -99.3 dB
+     - -98.6 dB
      - tt
-     - extracted core
-     - S4
+     - schematic (DAC)
+     - S5
    * - Model code less transistor code
      - within +/-1 LSB
-     - 0 LSB
-     - tt, every test current
-     - model and extracted core
-     - S4
+     - +1 LSB
+     - tt, +10 uA
+     - model and schematic (DAC)
+     - S5
    * - Logic bench failures
      - 0
      - 0
      - RTL
      - Icarus
-     - S4
+     - S5
    * - Unknown outputs after reset
      - 0
      - 0
      - RTL
      - Icarus
-     - S4
+     - S5
    * - Routing, antenna and DRC violations
      - 0
      - 0
      - routed
      - OpenROAD flow
-     - S4
+     - S5
    * - Setup slack, 5% derate
      - at least 0 ns
      - 116.8 ns
      - slow Liberty
      - routed, extracted RC
-     - S4
+     - S5
    * - Hold slack, 5% derate
      - at least 0 ns
      - 0.107 ns
      - fast Liberty
      - routed, extracted RC
-     - S4
+     - S5
    * - Core transimpedance, lowest
      - at least 84 dBOhm
      - 84.81 dBOhm
      - fast
-     - extracted layout
-     - T2
+     - layout
+     - T3
+   * - Comparator decision, +1 and -1 mV
+     - at most 100 ns
+     - 4.29 ns
+     - slow, -1 mV
+     - layout
+     - K1
+   * - Bias output error, 0.4 and 1.1 V
+     - within +/-5%
+     - +0.60%
+     - fast, 0.4 V
+     - layout
+     - B1
 
 The setup and hold rows take in recovery and removal on the synchronized
 reset. Setup slack at the fast corner is 118.6 ns and hold slack at the slow
 corner 0.60 ns. The worst removal slack is 0.36 ns at the fast corner.
 
+At +10 uA the model ends on magnitude 40 and the transistors on 39. That test
+current lies 0.03 LSB from the boundary of magnitude 40, where the output is
+within 0.1 mV of zero, so the model's last step turns on the extracted
+comparator's systematic offset of -0.14 mV that the cmp bench measures. The
+other four test currents agree exactly (section 8.3).
+
 The project's own checks are given in the next table. They cover the budgets
-of the plan and the findings of "thule-null design review".
+of the plan, the standby current and the findings of "thule-null design
+review".
 
 .. list-table::
    :header-rows: 1
@@ -355,39 +378,59 @@ of the plan and the findings of "thule-null design review".
      - Worst
      - Corner
      - Source
+   * - Standby current into vdd, en low after a calibration
+     - at most 1 uA (tt, slow), 5 uA (fast)
+     - 0.62 uA
+     - fast
+     - schematic (DAC)
    * - Comparator offset, 3 sigma of 20 samples
      - at most 6 mV
-     - 4.41 mV
+     - 3.64 mV
      - tt
-     - schematic
+     - schematic (DAC)
    * - OTA input offset, 3 sigma of 20 samples
      - within +/-5 mV
-     - -3.38 mV
+     - 3.19 mV
      - tt
-     - extracted core
+     - schematic (DAC)
    * - DAC bit 5, 20 samples
      - 30.4 to 33.6 LSB
-     - 33.12 LSB
+     - 30.93 LSB
      - tt
      - schematic
    * - DAC step at each major carry, 20 samples
      - 0 to 2 LSB
-     - 0.92 to 1.09 LSB
+     - 0.88 to 1.10 LSB
      - tt
      - schematic
    * - Output CM within 10 mV of vcm, from either rail
      - at most 4 us
-     - 0.44 us
-     - tt
-     - extracted core
+     - 0.49 us
+     - fast
+     - schematic (DAC)
    * - Supply gain at magnitude 40, either sign
      - at most -30 dB
-     - -44.5 dB
+     - -41.4 dB
      - slow
-     - extracted core
+     - schematic (DAC)
    * - Smallest vds - vdsat, OTA
      - at least 50 mV
      - 172 mV
+     - slow
+     - schematic
+   * - Smallest vds - vdsat, OTA, +/-25 uA in
+     - at least 20 mV
+     - 172 mV
+     - slow
+     - schematic
+   * - Smallest vds - vdsat, CMFB
+     - at least 50 mV
+     - 182 mV
+     - slow
+     - schematic
+   * - Smallest vds - vdsat, CMFB, +/-25 uA in
+     - at least 20 mV
+     - 25 mV
      - slow
      - schematic
    * - Smallest vds - vdsat, bias tree
@@ -399,31 +442,34 @@ of the plan and the findings of "thule-null design review".
      - exactly 7
      - 7
      - every corner
-     - extracted core
+     - schematic (DAC)
    * - Shortest comparator clock pulse
      - at least 100 ns
      - 125.3 ns
      - fast
-     - extracted core
+     - schematic (DAC)
 
-All figures of this table are from run S4.
+All figures of this table are from run S5. With en low after a calibration
+the standby current is 0.023 uA at tt and 0.017 uA at slow, the reference
+of 10 uA flows to vss through its own pin, and the output common mode rests
+at 0.900 to 0.906 V.
 
 6. Typical curves
 =================
 
-The transimpedance at the three corners is shown below (run P1). The grey band
+The transimpedance at the three corners is shown below (run P2). The grey band
 is the 86 +/- 2 dBOhm window, and the vertical lines mark 10 kHz and 1.3 MHz.
 
 .. image:: plots/transimpedance.png
 
 The input-referred current noise at tt with the mixer's 5 kOhm noiseless is
-shown below (run P1). It comes from the model bench's noise run, and flicker
+shown below (run P2). It comes from the model bench's noise run, and flicker
 noise of the input pair sets its rise below 20 kHz.
 
 .. image:: plots/input_noise.png
 
 The loop gain of the differential and common-mode loops at tt, taken with
-Tian's probes at the OTA outputs, is shown below (run P1).
+Tian's probes at the OTA outputs, is shown below (run P2).
 
 .. image:: plots/loop_gain.png
 
@@ -461,7 +507,7 @@ high phase and the clock gate in the comparator makes no short pulse. Note
 that dropping en while clk and cmp_en are both high clears cmp_en at once and
 cuts that comparator pulse short. The search restarts in any case.
 
-The calibration at tt with +10 uA is shown below (run P1). Enable rises at
+The calibration at tt with +10 uA is shown below (run P2). Enable rises at
 1 us and reset is released at 1.53 us. The output starts at 199 mV, the sign is
 taken at 6.5 us, and done rises at 17.0 us (16.0 us from enable) on sign 1
 and magnitude 39 with 4.86 mV left.
@@ -495,7 +541,7 @@ loop core (``benches/ota_mm.sp``) and Vos,cmp from the comparator's bisection
 (``benches/cmp.sp``). The output noise is taken at 500 kHz, and its noise
 bandwidth is the integral of the whole spectrum up to 1 GHz over that density
 squared. The parameters at tt without mismatch are given in the table below
-(run S4).
+(run S5).
 
 .. list-table::
    :header-rows: 1
@@ -508,19 +554,19 @@ squared. The parameters at tt without mismatch are given in the table below
      - 19943 Ohm
      - model_amp
    * - I0 to I5
-     - 250.18, 500.34, 1000.7, 2001.3, 4002.7, 8005.4 nA
+     - 250.18, 500.34, 1000.7, 2001.3, 4002.7, 8005.3 nA
      - dac_mm
    * - Vos,ota
      - 0.00 mV
      - ota_mm
    * - Vos,cmp
-     - -0.004 mV (bisection step 0.008 mV)
+     - -0.137 mV (bisection step 0.008 mV), set by the extracted layout
      - cmp
    * - Output noise density at 500 kHz
      - 38.78 nV/rtHz
      - model_amp
    * - Noise bandwidth at the comparator
-     - 27.24 MHz
+     - 27.22 MHz
      - model_amp
    * - rms of vn
      - 202 uV
@@ -530,9 +576,8 @@ squared. The parameters at tt without mismatch are given in the table below
 ----------------------------------
 
 At tt without mismatch the model's search and the whole-circuit calibration
-give the codes below (run S4). The model decides without vn here, because the
-transistor transient is noiseless. At 0 uA both end on magnitude 0, which
-counts as equal whatever the sign.
+give the codes below (run S5). The model decides without vn here, because the
+transistor transient is noiseless.
 
 .. list-table::
    :header-rows: 1
@@ -552,16 +597,24 @@ counts as equal whatever the sign.
      - 0 LSB
    * - 0
      - 0 (sign 1)
-     - 0 (sign 0)
+     - 0 (sign 1)
      - 0 LSB
    * - +5 uA
-     - +19
-     - +19
+     - +20
+     - +20
      - 0 LSB
    * - +10 uA
+     - +40
      - +39
-     - +39
-     - 0 LSB
+     - +1 LSB
+
++10 uA lies 0.03 LSB from the boundary of magnitude 40, because the bits are
+0.07% heavy, so the output at magnitude 40 is within 0.1 mV of zero and the
+last decision turns on the comparator's offset. The model takes the -0.137 mV
+of the extracted comparator from its bisection deck and keeps the bit, and in
+the calibration, with the amplifier's kickback and settling, the comparator
+clears it. A difference of one LSB at an exact boundary is what the
+agreement row allows for.
 
 8.4 Forecasts
 -------------
@@ -571,7 +624,7 @@ a leakage current uniform over -10 to +10 uA, its OTA and comparator offsets
 from normal distributions fitted to 20 mismatch samples of the block benches,
 and its six bit currents from their joint normal distribution, so that a
 shared bias error moves every bit together. Each decision draws its own vn.
-The results are given in the table below (run P1).
+The results are given in the table below (run P2).
 
 .. list-table::
    :header-rows: 1
@@ -582,13 +635,13 @@ The results are given in the table below (run P1).
    * - Parts within 25 mV after trim
      - 100% of 10^4
    * - Largest residual
-     - 8.84 mV
+     - 9.40 mV
    * - 99th percentile of the residual magnitude
-     - 7.12 mV
+     - 6.83 mV
    * - Largest magnitude used
-     - 42
+     - 43
    * - sigma of Vos,ota (input) and Vos,cmp, 20 samples
-     - 1.08 mV and 1.45 mV
+     - 0.97 mV and 1.30 mV
    * - Smallest input current for 11 dB SNR in 1.28 MHz, tt
      - 7.81 nA rms
    * - The same at the fast corner, from the noise row (2.28 pA/rtHz)
@@ -602,7 +655,7 @@ clocked comparator sees is an estimate from .noise, and the comparator's own
 noise is left out.
 
 The residual after trim and the final code across the whole DAC range, without
-mismatch or noise, are shown below (run P1). The residual is a sawtooth of one
+mismatch or noise, are shown below (run P2). The residual is a sawtooth of one
 LSB (5 mV) that keeps the sign's polarity, and leaves the range past the full
 scale of 15.76 uA.
 
@@ -613,7 +666,7 @@ scale of 15.76 uA.
 
 ``make cal-mismatch`` runs the whole-circuit calibration at tt and +10 uA on 8
 mismatch samples and sets the model's forecast at the same current beside it
-(run M1). It is kept out of CI.
+(run M2). It is kept out of CI.
 
 .. list-table::
    :header-rows: 1
@@ -623,20 +676,20 @@ mismatch samples and sets the model's forecast at the same current beside it
      - Transistors, 8 samples
      - Model, 10^4 parts
    * - Mean residual
-     - 2.76 mV
-     - 2.60 mV
+     - 2.39 mV
+     - 2.23 mV
    * - sigma of the residual
-     - 0.95 mV
-     - 2.06 mV
+     - 1.37 mV
+     - 1.94 mV
    * - Largest residual
-     - 3.97 mV
-     - 9.83 mV
+     - 4.22 mV
+     - 9.20 mV
    * - Final codes
-     - +37 to +41
-     - +36 to +42 (1st to 99th percentile)
+     - +39 to +42
+     - +37 to +43 (1st to 99th percentile)
 
 The eight samples lie inside the model's spread. The model's sigma is about
-twice the transistors', which 8 samples can neither confirm nor rule out.
+1.4 times the transistors', which 8 samples can neither confirm nor rule out.
 
 9. Calibration logic
 ====================
@@ -648,12 +701,16 @@ and final codes that ``make cases`` writes to ``tests/cases/logic_cases.txt``.
 Its comparator resolves only on a rising clk while cmp_en is high, drives cmp
 5 ns later and starts unknown. The 258 test currents sit a third of an LSB
 either side of every code boundary and past both full-scale ends, and the
-cases cycle through the orders of en and rst_n. Run S4 gave 309 calibrations
-and 0 failures.
+cases cycle through the orders of en and rst_n. Run S5, on the case file
+written while the comparator was a schematic, gave 309 calibrations and 0
+failures.
+The file written from the parameters of run P2, which carry the extracted
+comparator's offset of -0.137 mV, gives the same in ``signoff sim
+signoff/thule_null.toml logic``.
 
 The reset test (``tb/thule_null_cal_reset_tb.sv``, bench ``reset``) starts in
 Icarus from unknown state, releases reset in both orders of en and rst_n and
-runs a whole calibration each time. Run S4 found no unknown output, no unknown
+runs a whole calibration each time. Run S5 found no unknown output, no unknown
 state register after the first clock edge and done at 60 clocks.
 
 The stock OpenROAD flow (``flow/run.sh``) takes the state machine through
@@ -669,22 +726,68 @@ layout, and the logic needs no LVS from the flow.
 10. Layout
 ==========
 
-The core (tia_core) is drawn by a Magic script (``layout/tia_core.tcl``) that
-places the kit's own device generators. It is mirror-symmetric about a
-vertical axis, with the input pair as a two-by-two common centroid in a guard
-ring, and the eight Rf segments interdigitated with a dummy at each end. Run T2
-found zero DRC errors in KLayout's deck and in Magic's full rules and an LVS
-match. The core is 65 x 219.1 um (14242 um2) and carries 1047 fF of extracted
-wiring.
+Each drawn block has a short Magic script under ``layout/`` that sources one
+file of drawing helpers and places the kit's own device generators. The core
+(tia_core) is mirror-symmetric about a vertical axis, with the input pair as a
+two-by-two common centroid in a guard ring, the eight Rf segments
+interdigitated with a dummy at each end, and the CM control and dump nodes
+routed as mirrored pairs, so that each couples equally to both first-stage
+nodes. The comparator's input pair is a cross-coupled quad (M1 M2 over M2 M1),
+mirror-symmetric down to the integration nodes, with the latch above it and
+the clock gate and SR latch beside. The bias tree has its reference and copy
+in one NMOS row with a dummy at each end, and its PMOS output copies
+interdigitated with the diodes M3 and M4 that they mirror, in one n-well.
+
+Each block is signed off in its own configuration, which finds zero DRC errors
+in KLayout's deck and in Magic's full rules, an LVS match, and its locked row
+met on the extracted block at the three corners. The blocks are given in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 22 18 20 20
+
+   * - Block
+     - Size
+     - Extracted wiring
+     - Locked row, worst
+     - Run
+   * - tia_core
+     - 65 x 219.1 um, 14242 um2
+     - 1088 fF
+     - 84.81 dBOhm at fast
+     - T3
+   * - tia_comparator
+     - 1094.4 um2
+     - 113.9 fF
+     - 4.29 ns at slow
+     - K1
+   * - tia_bias
+     - 69.4 x 31.6 um, 2194.8 um2
+     - 362.1 fF
+     - +0.60% at fast
+     - B1
+
+The core is shown below, then the comparator and the bias tree (generated by
+``make layout-png``).
 
 .. image:: tia_core_layout.png
+
+.. image:: tia_comparator_layout.png
+
+.. image:: tia_bias_layout.png
 
 11. Planted faults
 ==================
 
-The configuration holds four planted faults, each a patch under
-``tests/faults/`` that sign-off applies to a copy. They are given in the table
-below, and run S4 caught all four.
+The configurations hold four planted faults, each a patch under
+``tests/faults/`` that sign-off applies to a copy. The bias tree and the
+comparator are drawn, so a slip in their schematic alone would fail LVS and
+reach no bench. Each of their two faults therefore patches the same slip into
+the schematic and into the layout script, the copy is rebuilt by ``make
+netlist layout``, LVS passes, and the extracted block carries the slip to its
+row. The faults are given in the table below, and runs S5 and T3 caught all
+four.
 
 .. list-table::
    :header-rows: 1
@@ -694,18 +797,19 @@ below, and run S4 caught all four.
      - Slip
      - Caught by
    * - bias_ota_mirror
-     - OTA branch of the bias mirror at a tenth
+     - OTA copy M7 of the bias mirror at W = 2.4 um for 24 um, in the
+       schematic and the layout, so ib_ota falls to a tenth
      - noise
    * - comparator_output_before_latch
      - comparator output inverter fed from the StrongARM stage ahead of
-       the SR latch
+       the SR latch, in the schematic and the layout
      - model_agreement
    * - cal_cmp_en_rising_edge
      - cmp_en launched on the rising edge of clk
      - logic_bench
    * - layout_rf_segment_swapped
      - one Rf segment drawn on the wrong side
-     - LVS of tia_core (run T2)
+     - LVS of tia_core (run T3)
 
 12. Runs
 ========
@@ -718,16 +822,20 @@ The figures of this datasheet come from the runs below.
 
    * - Run
      - Command
-   * - S4
-     - ``signoff run signoff/thule_null.toml`` in CI on a clean clone
-   * - T2
+   * - S5
+     - ``signoff run signoff/thule_null.toml`` in CI on a clean clone of
+       commit e63fb4f
+   * - T3
      - ``signoff run signoff/tia_core.toml`` in the same CI run
-   * - P1
+   * - K1
+     - ``signoff run signoff/tia_comparator.toml`` in the same CI run
+   * - B1
+     - ``signoff run signoff/tia_bias.toml`` in the same CI run
+   * - P2
      - ``make plots``, which runs ``make forecast`` and the ac, stab and
-       cal benches, on commit f45db0a, whose circuits, benches and model
-       are those of run S4
-   * - M1
-     - ``make cal-mismatch`` on commit f45db0a
+       cal benches, on commit e63fb4f
+   * - M2
+     - ``make cal-mismatch`` on commit e63fb4f
 
 The plots are generated by ``python/plots.py`` from the runs of ``make
-plots``, and the layout picture by ``layout/tia_core_png.py``.
+plots``, and the layout pictures by ``layout/layout_png.py``.

@@ -144,8 +144,8 @@ are entered below.
 
 The plan for the layout, the model and the logic views was reviewed in the
 same way before any of them was built. The table below keeps each finding
-with the run or row that covers it. Runs S3 and T1 are named in the README's
-results.
+with the run or row that covers it. Runs S3 and T1 were the CI runs of the
+first drawn core. The README's results now give runs S5 and T3.
 
 .. list-table::
    :header-rows: 1

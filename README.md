@@ -16,7 +16,8 @@ no DAC noise on the inputs.
 
 The blocks are connected as shown below. Leaf cells are xschem schematics in
 `xschem/`, the levels above are hand-written SPICE in `spice/`, and the state
-machine is SystemVerilog in `rtl/`.
+machine is SystemVerilog in `rtl/`. The core, the comparator and the bias tree
+are drawn by Magic scripts in `layout/`, and the DAC stays a schematic.
 
 ```
  inp  o--+------> +-----------+ op_p ---- outp o--+--> tia_comparator --> cmp
@@ -56,88 +57,135 @@ release.
 
 ## 3. Results
 
-Every figure below was printed by one CI run of 2026-12-21 on a clean clone,
-which took 11 min 24 s on 8 cores in all. Run S4 is its `signoff run
-signoff/thule_null.toml`, whose spec check took 354 s and fault check 294 s,
-and run T2 its `signoff run signoff/tia_core.toml`. Both ended SIGNOFF PASS
-with `signoff/pending` empty. The datasheet, "thule-null datasheet",
-gives the same figures with the model's forecasts and the main curves. The corners are tt (1.8 V, 27 C), slow (ss,
-1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C,
-resistors and capacitors low). Calibration rows give the worst of the test
-currents -10, 0 and +10 uA at each corner.
+Every figure below was printed by one CI run of 2026-12-21 on a clean clone
+of commit e63fb4f, which took 22 min 32 s in all on the 8 cores of this host
+(2.0 GHz). Run S5 is its `signoff run signoff/thule_null.toml`, whose spec
+check took 713 s and fault check 543 s, and runs T3, K1 and B1 its sign-off of
+tia_core, tia_comparator and tia_bias. All four ended SIGNOFF PASS with
+`signoff/pending` empty. The datasheet, "thule-null datasheet", gives the same
+figures with the model's forecasts and the main curves. The corners are tt
+(1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and
+fast (ff, 1.98 V, 85 C, resistors and capacitors low). Calibration rows give
+the worst of the test currents -10, 0 and +10 uA at each corner.
 
-The source column says which netlist a figure comes from. "Extracted core"
-means that the run simulated the layout of tia_core extracted for capacitance,
-with the DAC, the comparator and the bias tree as schematics, as the
-specification keeps them. The table of signoff prints such rows as "met on the
-schematic" because those three blocks are in the same runs, and its notes name
-them as the only cells simulated without an extracted layout.
+The source column gives each figure's netlist as signoff prints it. In every
+whole-circuit run of S5 the core, the comparator, the bias tree and the
+sky130_fd_sc_hd__buf_2 buffers of the logic outputs are their layouts
+extracted for capacitance, and the DAC is its schematic, as the specification
+keeps it. signoff prints such a row as "met on the schematic", because one
+block of the run is a schematic, and its notes name tia_dac as the only block
+simulated without an extracted layout. "Layout" is a run of a drawn block
+alone in its own configuration.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| Offset after trim, -10, 0, +10 uA | within +/-25 mV | 4.86 mV | 0.31 mV | 3.75 mV | extracted core |
-| Offset after trim, -3 and +5 uA | within +/-25 mV | -4.95 mV | | | extracted core |
-| Offset before trim, +/-10 uA | reported | 199.4 mV | 219.1 mV | 176.7 mV | extracted core |
-| Calibration done, from enable | at most 20 us | 16.0 us | 16.0 us | 16.0 us | extracted core |
-| Power after calibration | at most 3 mW | 1.16 mW | | | extracted core |
-| Transimpedance, lowest, 10 kHz to 1.3 MHz | at least 84 dBOhm | 85.78 | 86.49 | 84.82 | extracted core |
-| Transimpedance, highest, 10 kHz to 1.3 MHz | at most 88 dBOhm | 86.00 | 86.81 | 84.94 | extracted core |
-| Input noise at 500 kHz, DAC at mid-code | at most 3 pA/rtHz | 1.95 | 1.62 | 2.28 | extracted core |
-| Phase margin, worse loop | at least 50 deg | 72.1 | 80.0 | 65.3 | extracted core |
-| Supply gain at 1 MHz, no mismatch | at most -30 dB | -76.9 | -76.3 | -77.8 | extracted core |
-| Supply gain at 1 MHz, 20 mismatch samples | at most -30 dB | -60.1 (worst) | | | extracted core |
-| THD, 1 Vpp at 200 kHz (stretch) | at most -50 dB | -99.3 | | | extracted core |
-| Core transimpedance, lowest (run T2) | at least 84 dBOhm | 85.78 | 86.48 | 84.81 | layout |
-| Model code less transistor code, five test currents | within +/-1 LSB | 0 LSB | | | model and extracted core |
+| Offset after trim, -10, 0, +10 uA | within +/-25 mV | 4.86 mV | 0.31 mV | 3.75 mV | schematic (DAC) |
+| Offset after trim, -3 and +5 uA | within +/-25 mV | -4.95 mV | | | schematic (DAC) |
+| Offset before trim, +/-10 uA | reported | 199.4 mV | 219.1 mV | 176.7 mV | schematic (DAC) |
+| Calibration done, from enable | at most 20 us | 16.0 us | 16.0 us | 16.0 us | schematic (DAC) |
+| Power after calibration | at most 3 mW | 1.16 mW | | | schematic (DAC) |
+| Transimpedance, lowest, 10 kHz to 1.3 MHz | at least 84 dBOhm | 85.78 | 86.49 | 84.82 | schematic (DAC) |
+| Transimpedance, highest, 10 kHz to 1.3 MHz | at most 88 dBOhm | 86.00 | 86.81 | 84.94 | schematic (DAC) |
+| Input noise at 500 kHz, DAC at mid-code | at most 3 pA/rtHz | 1.95 | 1.62 | 2.28 | schematic (DAC) |
+| Phase margin, worse loop | at least 50 deg | 72.4 | 80.2 | 65.4 | schematic (DAC) |
+| Supply gain at 1 MHz, no mismatch | at most -30 dB | -76.4 | -75.8 | -77.3 | schematic (DAC) |
+| Supply gain at 1 MHz, 20 mismatch samples | at most -30 dB | -59.0 (worst) | | | schematic (DAC) |
+| THD, 1 Vpp at 200 kHz (stretch) | at most -50 dB | -98.6 | | | schematic (DAC) |
+| Model code less transistor code, five test currents | within +/-1 LSB | 0, and +1 at +10 uA | | | model and schematic (DAC) |
 | Logic bench failures, 309 calibrations | 0 | 0 | | | Icarus |
 | Unknown outputs after reset | 0 | 0 | | | Icarus |
 | Routing, antenna and DRC violations of the flow | 0 | 0 | | | OpenROAD flow |
 | Setup slack with recovery, 5% derate | at least 0 ns | | 116.8 ns | 118.6 ns | routed, slow and fast Liberty |
 | Hold slack with removal, 5% derate | at least 0 ns | | 0.60 ns | 0.107 ns | routed, slow and fast Liberty |
+| Core transimpedance, lowest (run T3) | at least 84 dBOhm | 85.78 | 86.48 | 84.81 | layout |
+| Comparator decision, +1 and -1 mV (run K1) | at most 100 ns | 3.29 ns | 4.29 ns | 2.75 ns | layout |
+| Bias output error, 0.4 and 1.1 V (run B1) | within +/-5% | +0.26% | -0.14% | +0.60% | layout |
 
-The project's own rows in run S4 check the design-review findings, the
-budgets of the plan and the block mismatch. The headroom rows of the OTA and
-CMFB read device parameters by name, so their bench places the schematic core,
-whose operating point the capacitance-only extraction leaves unchanged.
+At +10 uA the model ends on magnitude 40 and the transistors on 39. The test
+current lies 0.03 LSB from that code boundary, where the output is within
+0.1 mV of zero, so the extracted comparator's systematic offset of -0.14 mV
+(cmp bench) decides the model's last step. The other four test currents agree
+exactly.
+
+The project's own rows in run S5 check the design-review findings, the
+budgets of the plan, the standby current and the block mismatch. The headroom
+rows of the OTA and CMFB read device parameters by name, so their bench places
+the schematic OTA and CMFB, whose operating point the capacitance-only
+extraction leaves unchanged, and the bias bench places the schematic of the
+bias tree under the name tia_bias_schematic for the same reason.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| Offset after trim, reset 15 us before enable, +10 uA | within +/-25 mV | 4.86 mV | | | extracted core |
-| Done, reset 15 us before enable | at most 20 us | 15.5 us | | | extracted core |
-| CM loop phase margin | at least 50 deg | 72.1 | 80.0 | 65.3 | extracted core |
-| Comparator clock pulses a calibration | exactly 7 | 7 | 7 | 7 | extracted core |
-| Shortest comparator clock pulse | at least 100 ns | 125.4 | 125.4 | 125.3 | extracted core |
-| Output CM within 10 mV of vcm from either rail | at most 4 us | 0.44 | 0.42 | 0.40 | extracted core |
-| Supply gain at magnitude 40, either sign | at most -30 dB | -46.3 | -44.5 | -46.9 | extracted core |
-| OTA vds - vdsat after enable | at least 50 mV | 205 | 172 | 219 | schematic |
-| CMFB vds - vdsat after enable | at least 50 mV | 117 | 102 | 131 | schematic |
+| Standby current into vdd, en low after a calibration | at most 1 uA (tt, slow), 5 uA (fast) | 0.023 uA | 0.017 uA | 0.62 uA | schematic (DAC) |
+| Offset after trim, reset 15 us before enable, +10 uA | within +/-25 mV | 4.86 mV | | | schematic (DAC) |
+| Done, reset 15 us before enable | at most 20 us | 15.5 us | | | schematic (DAC) |
+| CM loop phase margin | at least 50 deg | 72.4 | 80.2 | 65.4 | schematic (DAC) |
+| Comparator clock pulses a calibration | exactly 7 | 7 | 7 | 7 | schematic (DAC) |
+| Shortest comparator clock pulse | at least 100 ns | 125.4 | 125.4 | 125.3 | schematic (DAC) |
+| Output CM within 10 mV of vcm from either rail | at most 4 us | 0.48 | 0.46 | 0.49 | schematic (DAC) |
+| Supply gain at magnitude 40, either sign | at most -30 dB | -44.0 | -41.4 | -44.9 | schematic (DAC) |
+| OTA vds - vdsat after enable | at least 50 mV | 205 | 172 | 218 | schematic |
+| OTA vds - vdsat, +/-25 uA in | at least 20 mV | 204 | 172 | 200 | schematic |
+| CMFB vds - vdsat after enable | at least 50 mV | 212 | 182 | 239 | schematic |
+| CMFB vds - vdsat, +/-25 uA in | at least 20 mV | 67 | 25 | 112 | schematic |
 | Bias tree vds - vdsat after enable | at least 50 mV | 103 | 126 | 69 | schematic |
 | DAC sink and cascode vds - vdsat | at least 50 mV | 90 | 102 | 74 | schematic |
 | DAC switch drop | at most 50 mV | 1.2 | 36.2 | 0.6 | schematic |
 | DAC bit-5 error 5 us after enable | at most 25 nA | 0.41 | 0.05 | 0.94 | schematic |
-| OTA input offset, 3 sigma of 20 samples | within +/-5 mV | -3.38 | | | extracted core |
-| Comparator offset, 3 sigma of 20 samples | at most 6 mV | 4.41 | | | schematic |
-| DAC bit current, 20 samples | weight +/-5% | bit 5 at 31.66 to 33.12 LSB | | | schematic |
-| DAC step at each major carry, 20 samples | 0 to 2 LSB | 0.92 to 1.09 | | | schematic |
+| OTA input offset, 3 sigma of 20 samples | within +/-5 mV | 3.19 | | | schematic (DAC) |
+| Comparator offset, 3 sigma of 20 samples | at most 6 mV | 3.64 | | | schematic (DAC) |
+| DAC bit current, 20 samples | weight +/-5% | bit 5 at 30.93 to 33.25 LSB | | | schematic |
+| DAC step at each major carry, 20 samples | 0 to 2 LSB | 0.88 to 1.10 | | | schematic |
 
-At typical with +10 uA the calibration ends on sign 1 and magnitude 39, as
-the model does at every test current. In run S4 each calibration run took
-91 to 157 s from the time its deck was written to the last line of its log,
-inside the 5 minutes allowed for one run, each model bench run 127 to 129 s
-with its block decks, and the flow bench 139 s. Without
-mismatch the supply gain of the plain corners is set only by the small
-asymmetry of the drawn core, so the mismatch row is the real figure.
+With en low the bias tree pulls ib_ota, ib_cmfb and ib_dac to vss and the OTA
+holds its second-stage gates at vdd, so no node floats. The standby bench
+feeds the 10 uA reference from its own source, which reads 10.0 uA at every
+corner and flows to vss, and the output common mode rests at 0.900 V (tt) to
+0.906 V (fast) through Rf and the mixer.
 
-The core is drawn by a Magic script (`make layout`) and checked by run T2: zero
-DRC errors in the KLayout deck and in Magic's full rules, an LVS match of 41
-devices and 11 ports, 14242 um2 (65 x 219.1 um) and 1047 fF of extracted
-wiring. All four planted faults were caught in the same CI run: the OTA
-mirror of the bias tree at a tenth by the noise row of run S4, the comparator
-output taken ahead of its SR latch by model_agreement, cmp_en launched on the
-rising edge by the logic bench, and a swapped Rf segment by the LVS of run T2.
-The layout is shown below (generated by `make layout-png`).
+At typical with +10 uA the calibration ends on sign 1 and magnitude 39. In
+run S5 each calibration run took 118 to 131 s from the time its deck was
+written to the last line of its log (205 s for the 38 us run with reset
+first), each standby run 168 to 176 s, each model bench run 162 to 188 s with
+its block decks, and the flow bench 212 s. The first whole calibration at tt
+with the comparator, the bias tree and the buffers extracted took 341 s at a
+step cap of 2 ns beside other runs, and 123 s at the cap of 10 ns that the
+decks now use, with every figure unchanged. The same run with every new block
+as a schematic took 302 s at 2 ns beside a similar load, so the extraction costs
+little. Run S4, on a faster host, took 91 to 157 s a calibration and 11 min
+24 s in all. Each bench's minutes (20 for the
+calibration and standby decks, 30 for the model and the flow) leave room for a
+host three times slower. Without mismatch the supply gain of the plain corners
+is set only by the small asymmetry of the drawn blocks, so the mismatch row
+is the real figure.
+
+The core, the comparator and the bias tree are drawn by Magic scripts (`make
+layout`) that source one file of drawing helpers. Each passed its own sign-off
+with zero DRC errors in the KLayout deck and in Magic's full rules and an LVS
+match: the core (run T3) with 43 devices and 12 ports, 14242 um2 (65 x 219.1
+um) and 1088 fF of extracted wiring, the comparator (run K1) with 31 devices
+and 7 ports, 1094 um2 and 114 fF, and the bias tree (run B1) with 23 devices
+and 7 ports, 2195 um2 (69.4 x 31.6 um) and 362 fF. In the core the CM control node cmc now couples 3.74
+and 3.76 fF to n1m and n1p (4.38 and 2.95 fF before), and the dump node 2.17
+and 2.18 fF (0.48 and 1.96 fF before). The supply gain moved from -76.9,
+-76.3 and -77.8 dB at tt, slow and fast in run S4 to -76.4, -75.8 and -77.3 dB
+in run S5, and the mismatch row from -60.1 to -59.0 dB. Run S5 also has the
+comparator and the bias tree extracted, so these figures do not separate the
+core's share.
+
+All four planted faults were caught in the same CI run: the OTA copy of the
+bias mirror at a tenth (patched into the schematic and the layout of
+tia_bias) by the noise row of run S5 at 5.03 pA/rtHz, the comparator output
+taken ahead of its SR latch (in both views of tia_comparator) by
+model_agreement at -102 to -23 LSB, cmp_en launched on the rising edge by the
+logic bench with 5002 failures, and a swapped Rf segment by the LVS of run
+T3. The layouts are shown below (generated by `make layout-png`).
 
 ![tia_core layout](doc/tia_core_layout.png)
+
+![tia_comparator layout](doc/tia_comparator_layout.png)
+
+![tia_bias layout](doc/tia_bias_layout.png)
 
 The crossed corners (ss and ff at 1.62 V with low resistors and capacitors,
 ff at 1.98 V and 85 C with high ones) are run by `make crossed` outside CI and
@@ -159,8 +207,8 @@ typical with +10 uA of leakage, and prints the final code (code_sign,
 code_magnitude), the done time and the offsets before and after the trim. It
 also runs the same case with reset released 15 us before enable, because that
 row shares the bench and the test current. The second builds everything from
-source, draws the core, runs the measurement tests and then the sign-off of
-each configuration in `signoff/`.
+source, draws the core, the comparator and the bias tree, runs the
+measurement tests and then the sign-off of each configuration in `signoff/`.
 
 ```
 make cal
@@ -175,7 +223,7 @@ calls `make test`.
 The project needs ngspice 45 with XSPICE and `vlnggen`, Verilator, g++, xschem,
 Magic, the sky130A kit under `$PDK_ROOT` (sky130_fd_pr and sky130_fd_sc_hd),
 Python 3 with numpy, scipy, matplotlib and pytest, KLayout's Python module
-under `$PYTHON_EXE` for the layout picture, Icarus Verilog for the logic bench
+under `$PYTHON_EXE` for the layout pictures, Icarus Verilog for the logic bench
 and the reset test, the OpenROAD flow scripts under `$FLOW_HOME` with Yosys,
 OpenROAD and KLayout for the flow, and the sign-off command `signoff`. The
 flow's `make lvs` is not used, because the sky130hd platform's KLayout LVS deck
@@ -184,7 +232,7 @@ the comparison fails on a correct layout, and the logic needs no LVS from the
 flow.
 `signoff run signoff/thule_null.toml` judges every figure of the whole circuit
 against the locked limits in `signoff/thule_null.limits.toml`, and `signoff
-run signoff/tia_core.toml` the drawn core against
-`signoff/tia_core.limits.toml`. Its last line is the verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+run signoff/tia_core.toml`, `signoff/tia_comparator.toml` and
+`signoff/tia_bias.toml` each drawn block against its own locked limits file
+beside it. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`, which CI prints.
