@@ -5,7 +5,8 @@
 * Ideal capacitors stand for routing between the blocks, which is not drawn
 * yet. They sit in one subcircuit, so one line of thule_null_blocks removes
 * them once the top is drawn and extracted, and no LVS deck ever sees them.
-* The wiring inside the drawn core comes from its extraction.
+* Every net below runs between blocks. The wiring inside the drawn core,
+* comparator and bias tree comes from their extraction.
 
 .subckt thule_null_wires vss inp inm outp outm ib_ota ib_cmfb ib_dac
 * virtual grounds, DAC and mixer routing
