@@ -62,7 +62,10 @@ of commit e63fb4f, which took 22 min 32 s in all on the 8 cores of this host
 (2.0 GHz). Run S5 is its `signoff run signoff/thule_null.toml`, whose spec
 check took 713 s and fault check 543 s, and runs T3, K1 and B1 its sign-off of
 tia_core, tia_comparator and tia_bias. All four ended SIGNOFF PASS with
-`signoff/pending` empty. The datasheet, "thule-null datasheet", gives the same
+`signoff/pending` empty. A second CI run, on commit 822bdf5, whose later
+changes are to documents, the logic case file and the fault patches' hunk
+lines, printed the same values for every row in 25 min 32 s (spec 846 s,
+faults 586 s). The datasheet, "thule-null datasheet", gives the same
 figures with the model's forecasts and the main curves. The corners are tt
 (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and
 fast (ff, 1.98 V, 85 C, resistors and capacitors low). Calibration rows give
@@ -153,9 +156,8 @@ step cap of 2 ns beside other runs, and 123 s at the cap of 10 ns that the
 decks now use, with every figure unchanged. The same run with every new block
 as a schematic took 302 s at 2 ns beside a similar load, so the extraction costs
 little. Run S4, on a faster host, took 91 to 157 s a calibration and 11 min
-24 s in all. Each bench's minutes (20 for the
-calibration and standby decks, 30 for the model and the flow) leave room for a
-host three times slower. Without mismatch the supply gain of the plain corners
+24 s in all. Each bench's minutes (20 for the calibration and standby decks,
+30 for the model and the flow) leave room for a host three times slower. Without mismatch the supply gain of the plain corners
 is set only by the small asymmetry of the drawn blocks, so the mismatch row
 is the real figure.
 
@@ -165,9 +167,9 @@ with zero DRC errors in the KLayout deck and in Magic's full rules and an LVS
 match: the core (run T3) with 43 devices and 12 ports, 14242 um2 (65 x 219.1
 um) and 1088 fF of extracted wiring, the comparator (run K1) with 31 devices
 and 7 ports, 1094 um2 and 114 fF, and the bias tree (run B1) with 23 devices
-and 7 ports, 2195 um2 (69.4 x 31.6 um) and 362 fF. In the core the CM control node cmc now couples 3.74
-and 3.76 fF to n1m and n1p (4.38 and 2.95 fF before), and the dump node 2.17
-and 2.18 fF (0.48 and 1.96 fF before). The supply gain moved from -76.9,
+and 7 ports, 2195 um2 (69.4 x 31.6 um) and 362 fF. In the core the CM control
+node cmc now couples 3.74 and 3.76 fF to n1m and n1p (4.38 and 2.95 fF
+before), and the dump node 2.17 and 2.18 fF (0.48 and 1.96 fF before). The supply gain moved from -76.9,
 -76.3 and -77.8 dB at tt, slow and fast in run S4 to -76.4, -75.8 and -77.3 dB
 in run S5, and the mismatch row from -60.1 to -59.0 dB. Run S5 also has the
 comparator and the bias tree extracted, so these figures do not separate the
