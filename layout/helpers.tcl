@@ -87,12 +87,17 @@ proc point {net y x} {
     lappend track([list $net [format %.3f $y]]) $x
 }
 
+# One source or drain strip to its track
+proc landing {net x y} {
+    via via1 $x $y
+    via metal1 $x $y 0.26 0.4
+    point $net $y $x
+}
+
 proc sd {name side net y} {
     global dev
     foreach x $dev($name,$side) {
-        via via1 $x $y
-        via metal1 $x $y 0.26 0.4
-        point $net $y $x
+        landing $net $x $y
     }
 }
 

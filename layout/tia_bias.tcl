@@ -8,13 +8,6 @@ source layout/helpers.tcl
 # Local helpers
 # ----------------------------------------------------------------------------
 
-# One source or drain strip to its track, where a device's strips differ
-proc strap {net x y} {
-    via via1 $x $y
-    via metal1 $x $y 0.26 0.4
-    point $net $y $x
-}
-
 # The shared res stands a body upright and knows only the wider bodies'
 # offsets. These 0.35 um bodies lie along x, with heads at end1 and end2.
 proc hres {name x y l} {
@@ -92,13 +85,13 @@ gate m2m6 bottom nbias
 
 # M1's drain meets nbias under its own gate pad through an m2 stub
 set x [lindex $dev(m1,drain) 0]
-strap nbias $x 3.2
+landing nbias $x 3.2
 rect metal2 [expr {$x - 0.13}] $ynbias [expr {$x + 0.13}] 3.2
 point nbias $ynbias $x
 
 sd m1 source ref $yref
-strap ref [lindex $dev(m2m6,drain) 0] $yref
-strap sink [lindex $dev(m2m6,drain) 1] $yref
+landing ref [lindex $dev(m2m6,drain) 0] $yref
+landing sink [lindex $dev(m2m6,drain) 1] $yref
 sd m5 source sink $yref
 sd m2m6 source vss $yvss
 sd m5 drain pcas $ypcas
@@ -147,7 +140,7 @@ foreach name {m15 m16 m19 m20 m21} {
     gate $name bottom en_n
 }
 foreach {name net} {m14 en_n  m15 ibias  m16 nbias  m19 ib_ota  m20 ib_cmfb  m21 ib_dac} {
-    strap $net [lindex $dev($name,drain) 0] $ydrain
+    landing $net [lindex $dev($name,drain) 0] $ydrain
 }
 
 # ----------------------------------------------------------------------------
@@ -162,11 +155,11 @@ gate m17m18 bottom en
 
 set ylow  [expr {$ys + 0.71}]
 set yhigh [expr {$ys + 1.29}]
-strap en_n  [lindex $dev(m13,drain) 0]     $yhigh
-strap vdd   [lindex $dev(m13,source) 0]    $yhigh
-strap pbias [lindex $dev(m17m18,drain) 0]  $ylow
-strap vdd   [lindex $dev(m17m18,source) 0] $ylow
-strap pcas  [lindex $dev(m17m18,drain) 1]  $ylow
+landing en_n  [lindex $dev(m13,drain) 0]     $yhigh
+landing vdd   [lindex $dev(m13,source) 0]    $yhigh
+landing pbias [lindex $dev(m17m18,drain) 0]  $ylow
+landing vdd   [lindex $dev(m17m18,source) 0] $ylow
+landing pcas  [lindex $dev(m17m18,drain) 1]  $ylow
 
 # ----------------------------------------------------------------------------
 # PMOS row: M3 and its copies (L 4), then M4 and its copies (L 1)

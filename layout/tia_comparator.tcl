@@ -24,12 +24,6 @@ array set level {
     latp   21.2
 }
 
-proc landing {net x y} {
-    via via1 $x $y
-    via metal1 $x $y 0.26 0.4
-    point $net $y $x
-}
-
 # Logic column: a PMOS (w/1 um) over an NMOS (0.84/0.15 um) on one m1
 # gate line at x
 proc column {pname nname x w pflip nflip} {
