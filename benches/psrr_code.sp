@@ -1,6 +1,6 @@
-thule-null supply gain at the calibrated codes for +10 and -10 uA
+thule-null supply gain at the calibrated codes, magnitudes 40 and 63
 * ============================================================================
-* psrr_code.sp            supply gain, DAC at magnitude 40 of each sign
+* psrr_code.sp            supply gain, DAC at magnitude 40 and 63, each sign
 * ============================================================================
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -8,6 +8,8 @@ thule-null supply gain at the calibrated codes for +10 and -10 uA
 .include ../spice/thule_null.spice
 
 .csparam half_cs={iin/2}
+.csparam half_full_cs={63 * 0.25u / 2}
+.csparam vdd_cs={vdd}
 
 * ----------------------------------------------------------------------------
 * Supplies and references
@@ -38,6 +40,8 @@ vhigh  high_s  0     {vdd}
 rhigh  high_s  high  50
 vsign  sign_s  0     {vdd}
 rsign  sign_s  sign  50
+vfill  fill_s  0     0
+rfill  fill_s  fill  50
 vlow   low_s   0     0
 rlow   low_s   low   50
 
@@ -46,7 +50,7 @@ rlow   low_s   low   50
 * ----------------------------------------------------------------------------
 
 xdut   vdd 0 inp inm outp outm outp outm cm ibias en
-+ sign high low high low low low low low cmp thule_null_blocks
++ sign high fill high fill fill fill low low cmp thule_null_blocks
 cloadp outp 0 2p
 cloadm outm 0 2p
 
@@ -65,7 +69,23 @@ alter iinm dc = $&half_cs
 ac lin 1 1meg 1meg
 let supply_gain_neg_db = db(v(outp) - v(outm))
 
+* Magnitude 63 (code4, code2 to code0 filled in) against -15.75 uA, then
+* sign 1 against +15.75 uA.
+alter vfill dc = $&vdd_cs
+alter iinp dc = -$&half_full_cs
+alter iinm dc = $&half_full_cs
+ac lin 1 1meg 1meg
+let supply_gain_neg63_db = db(v(outp) - v(outm))
+
+alter vsign dc = $&vdd_cs
+alter iinp dc = $&half_full_cs
+alter iinm dc = -$&half_full_cs
+ac lin 1 1meg 1meg
+let supply_gain_pos63_db = db(v(outp) - v(outm))
+
 echo "supply_gain_pos_db = $&ac1.supply_gain_pos_db"
-echo "supply_gain_neg_db = $&supply_gain_neg_db"
+echo "supply_gain_neg_db = $&ac2.supply_gain_neg_db"
+echo "supply_gain_pos63_db = $&supply_gain_pos63_db"
+echo "supply_gain_neg63_db = $&ac3.supply_gain_neg63_db"
 .endc
 .end
