@@ -108,7 +108,7 @@ clean:
 # ----------------------------------------------------------------------------
 
 CROSSED_CORNERS := X1 X2 X3 X4
-CROSSED_BENCHES := dac bias cmp headroom ac stab noise psrr cm_startup
+CROSSED_BENCHES := dac bias cmp headroom ac stab noise psrr cm_startup noise_code psrr_code
 
 .PHONY: crossed
 
@@ -139,8 +139,9 @@ crossed: all
 FORECAST   := build/forecast
 PARAMETERS := $(FORECAST)/model/spec/model/tt_iin_10u/parameters.json
 MODEL_RUNS := --ota $(FORECAST)/ota_mm --cmp $(FORECAST)/cmp --dac $(FORECAST)/dac_mm
+NOISE_CODE := $(FORECAST)/noise_code
 
-.PHONY: model-runs forecast cases cal-mismatch plots
+.PHONY: model-runs noise-code-runs noise-record forecast cases cal-mismatch plots
 
 # Kept out of `make test`. The model bench at typical gives the parameters,
 # and the mismatch block benches their spreads (20 samples each).
@@ -151,8 +152,18 @@ model-runs: all
 	signoff sim signoff/thule_null.toml cmp --corner tt --samples 20 --out $(FORECAST)/cmp
 	signoff sim signoff/thule_null.toml dac_mm --corner tt --samples 20 --out $(FORECAST)/dac_mm
 
-forecast: model-runs
-	PYTHONPATH=python $(PYTHON) -m model.forecast --parameters $(PARAMETERS) $(MODEL_RUNS) --out $(FORECAST)
+# Input noise with the code held where it nulls the leakage, sign 1. The
+# sign is given so that the row's own sweep of both signs is not run.
+noise-code-runs: all
+	signoff sim signoff/thule_null.toml noise_code --corner tt --samples 0 \
+	  --at magnitude=0,20,40,63 --at sign=1 --out $(NOISE_CODE)
+
+noise-record: noise-code-runs
+	PYTHONPATH=python $(PYTHON) -m model.forecast --noise-record $(NOISE_CODE) --out $(FORECAST)
+
+forecast: model-runs noise-code-runs
+	PYTHONPATH=python $(PYTHON) -m model.forecast --parameters $(PARAMETERS) $(MODEL_RUNS) \
+	  --noise-code $(NOISE_CODE) --out $(FORECAST)
 
 # The logic bench's case file, committed
 cases: model-runs

@@ -40,7 +40,7 @@ xd_cmfb  cmfb_l  cmfb_l  0 0 sky130_fd_pr__nfet_01v8 L=1 W=11.3 nf=2
 + ad=1.6385 as=3.277 pd=11.88 ps=23.76
 vdac_in  dac_in  0  0.88
 vdac_lo  dac_lo  0  0
-xdac     vdd_dac 0 dac_in dac_in dac_lo dac_lo dac_lo dac_lo dac_lo dac_lo dac_lo dac_l en tia_dac
+xdac     vdd_dac 0 dac_in dac_in dac_lo dac_lo dac_lo dac_lo dac_lo dac_lo dac_lo dac_l en dac_lo tia_dac
 
 * ----------------------------------------------------------------------------
 * Tree with its outputs forced to 0.4, 0.7, 1.0 and 1.1 V in turn

@@ -39,6 +39,15 @@ meas tran i_ip avg i(vdd) from=$&t_c to=$&t_d
 meas tran i_ref avg i(vref) from=$&t_c to=$&t_d
 meas tran i_logic avg i(vddl) from=$&t_c to=$&t_d
 
+* drift once done has put the gate-line filter in, 4 to 5 us after done. An
+* average past the end of the run reads 0, so the window must fit.
+let t_e = t_done + 4u
+let t_f = t_done + 5u
+let vout_late = 1e30
+if t_f < t_stop_cs
+  meas tran vout_late avg vout from=$&t_e to=$&t_f
+end
+
 * final code, sign and magnitude, from the last time point
 let last = length(time) - 1
 let bits = 0
@@ -66,6 +75,12 @@ echo "power_mw = $&power_mw"
 echo "code_sign = $&sign"
 echo "code_magnitude = $&bits"
 echo "logic_supply_ua = $&logic_supply_ua"
+if vout_late < 1e29
+  let drift_mv = 1000 * (vout_late - vout_after)
+  echo "drift_mv = $&drift_mv"
+else
+  echo "error: the drift window ends after the run"
+end
 
 wrdata comparator_clock.txt v(xdut.xblocks.xcmp.clk_gated)
 

@@ -45,7 +45,7 @@ rrst   rst_s  rst_n 50
 * ----------------------------------------------------------------------------
 
 xdut   vdd 0 inp inm outp outm cm ibias en
-+ code6 code5 code4 code3 code2 code1 code0 clk cmp_en cmp thule_null
++ code6 code5 code4 code3 code2 code1 code0 done clk cmp_en cmp thule_null
 xlogic vddl 0 clk rst_n en cmp code6 code5 code4 code3 code2 code1 code0 cmp_en done cal_logic
 cloadp outp 0 2p
 cloadm outm 0 2p

@@ -48,7 +48,7 @@ xswpp  outp  holdp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=20
 xswpm  outm  holdp  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=20
 + ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* DAC at mid-code, comparator idle
+* DAC at mid-code, done low as in the search, comparator idle
 vlow   low_s  0    0
 rlow   low_s  low  50
 
@@ -57,7 +57,7 @@ rlow   low_s  low  50
 * ----------------------------------------------------------------------------
 
 xdut   vdd 0 inp inm outp outm outp outm cm ibias en
-+ low low low low low low low low low cmp thule_null_blocks
++ low low low low low low low low low low cmp thule_null_blocks
 cloadp outp 0 2p
 cloadm outm 0 2p
 

@@ -24,16 +24,19 @@ vinm  inm  0  0.88
 * en rises at 1 us with the magnitude at 0. Bit 5 (sign 1) enters at 5 us
 * and is read just before 6 us, 5 us after en. Then zero, each single bit,
 * full scale of both signs and zero again, 1 us each, and bit 5 once more
-* from 15.5 to 18 us as its settled value.
+* from 15.5 to 18 us as its settled value. Full scale of sign 1 follows from
+* 18 us, and done rises at 20 us as it does at the end of a calibration.
 ven     en_src     0  pwl(0 0 1u 0 1.001u {vdd})
+vdone   done_src   0  pwl(0 0 20u 0 20.001u {vdd})
 vcode6  code6_src  0  pwl(0 {vdd} 13.5u {vdd} 13.501u 0 15.5u 0 15.501u {vdd})
 vcode5  code5_src  0  pwl(0 0 5u 0 5.001u {vdd} 6.5u {vdd} 6.501u 0 12.5u 0 12.501u {vdd} 14.5u {vdd} 14.501u 0 15.5u 0 15.501u {vdd})
-vcode4  code4_src  0  pwl(0 0 11.5u 0 11.501u {vdd} 14.5u {vdd} 14.501u 0)
-vcode3  code3_src  0  pwl(0 0 10.5u 0 10.501u {vdd} 11.5u {vdd} 11.501u 0 12.5u 0 12.501u {vdd} 14.5u {vdd} 14.501u 0)
-vcode2  code2_src  0  pwl(0 0 9.5u 0 9.501u {vdd} 10.5u {vdd} 10.501u 0 12.5u 0 12.501u {vdd} 14.5u {vdd} 14.501u 0)
-vcode1  code1_src  0  pwl(0 0 8.5u 0 8.501u {vdd} 9.5u {vdd} 9.501u 0 12.5u 0 12.501u {vdd} 14.5u {vdd} 14.501u 0)
-vcode0  code0_src  0  pwl(0 0 7.5u 0 7.501u {vdd} 8.5u {vdd} 8.501u 0 12.5u 0 12.501u {vdd} 14.5u {vdd} 14.501u 0)
+vcode4  code4_src  0  pwl(0 0 11.5u 0 11.501u {vdd} 14.5u {vdd} 14.501u 0 18u 0 18.001u {vdd})
+vcode3  code3_src  0  pwl(0 0 10.5u 0 10.501u {vdd} 11.5u {vdd} 11.501u 0 12.5u 0 12.501u {vdd} 14.5u {vdd} 14.501u 0 18u 0 18.001u {vdd})
+vcode2  code2_src  0  pwl(0 0 9.5u 0 9.501u {vdd} 10.5u {vdd} 10.501u 0 12.5u 0 12.501u {vdd} 14.5u {vdd} 14.501u 0 18u 0 18.001u {vdd})
+vcode1  code1_src  0  pwl(0 0 8.5u 0 8.501u {vdd} 9.5u {vdd} 9.501u 0 12.5u 0 12.501u {vdd} 14.5u {vdd} 14.501u 0 18u 0 18.001u {vdd})
+vcode0  code0_src  0  pwl(0 0 7.5u 0 7.501u {vdd} 8.5u {vdd} 8.501u 0 12.5u 0 12.501u {vdd} 14.5u {vdd} 14.501u 0 18u 0 18.001u {vdd})
 ren     en_src     en     50
+rdone   done_src   done   50
 rcode6  code6_src  code6  50
 rcode5  code5_src  code5  50
 rcode4  code4_src  code4  50
@@ -47,7 +50,7 @@ rcode0  code0_src  code0  50
 * ----------------------------------------------------------------------------
 
 xbias  vdd 0 ibias en ib_ota ib_cmfb ib_dac tia_bias
-xdac   vdd 0 inp inm code6 code5 code4 code3 code2 code1 code0 ib_dac en tia_dac
+xdac   vdd 0 inp inm code6 code5 code4 code3 code2 code1 code0 ib_dac en done tia_dac
 
 * the other bias outputs into their blocks' diodes
 xld_ota   ib_ota   ib_ota   0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=4
@@ -71,7 +74,7 @@ end
 * Gear: trapezoidal ringing on the held-input currents reads as a current
 * error of several percent.
 option method=gear
-tran 1n 18u 0 10n
+tran 1n 20.6u 0 10n
 
 * Currents sunk from each input and through the dump switches. The dump is
 * summed over its switches so that leakage of the decoding gates stays out.
@@ -213,6 +216,22 @@ else
 end
 
 * ----------------------------------------------------------------------------
+* Step at the inputs when done opens the filter bypass, magnitude 63
+* ----------------------------------------------------------------------------
+
+* The charge that the bypass leaves on the filtered line relaxes through the
+* filter in about 20 us, so the step is read within 0.6 us of the edge.
+let m_bypassed = 1e30
+let m_filtered = 1e30
+meas tran m_bypassed avg i_inp from=19.7u to=19.95u
+meas tran m_filtered avg i_inp from=20.3u to=20.6u
+foreach value $&m_bypassed $&m_filtered
+  if $value > 1e29
+    let failed = failed + 1
+  end
+end
+
+* ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
 
@@ -236,6 +255,7 @@ else
   let dac_settle_error_na  = abs(m_early - m_bit5) * 1e9
   let dac_ib_pin_mv        = m_pin * 1e3
   let dac_off_na           = m_off * 1e9
+  let dac_done_step_na     = abs(m_filtered - m_bypassed) * 1e9
   echo "dac_lsb_na = $&dac_lsb_na"
   echo "dac_bit0_na = $&dac_bit0_na"
   echo "dac_bit1_na = $&dac_bit1_na"
@@ -253,6 +273,7 @@ else
   echo "dac_settle_error_na = $&dac_settle_error_na"
   echo "dac_ib_pin_mv = $&dac_ib_pin_mv"
   echo "dac_off_na = $&dac_off_na"
+  echo "dac_done_step_na = $&dac_done_step_na"
 end
 .endc
 .end

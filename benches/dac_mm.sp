@@ -21,8 +21,10 @@ vinm  inm  0  0.88
 * ----------------------------------------------------------------------------
 
 * The code sources start at zero and are set by the control block before
-* each operating point. Sign 1 steers the units to inp.
+* each operating point. Sign 1 steers the units to inp. done is high, as
+* after a calibration.
 ven     en_src     0  {vdd}
+vdone   done_src   0  {vdd}
 vcode6  code6_src  0  {vdd}
 vcode5  code5_src  0  0
 vcode4  code4_src  0  0
@@ -31,6 +33,7 @@ vcode2  code2_src  0  0
 vcode1  code1_src  0  0
 vcode0  code0_src  0  0
 ren     en_src     en     50
+rdone   done_src   done   50
 rcode6  code6_src  code6  50
 rcode5  code5_src  code5  50
 rcode4  code4_src  code4  50
@@ -44,7 +47,7 @@ rcode0  code0_src  code0  50
 * ----------------------------------------------------------------------------
 
 xbias  vdd 0 ibias en ib_ota ib_cmfb ib_dac tia_bias
-xdac   vdd 0 inp inm code6 code5 code4 code3 code2 code1 code0 ib_dac en tia_dac
+xdac   vdd 0 inp inm code6 code5 code4 code3 code2 code1 code0 ib_dac en done tia_dac
 
 * the other bias outputs into their blocks' diodes
 xld_ota   ib_ota   ib_ota   0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=4

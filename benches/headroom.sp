@@ -45,7 +45,7 @@ rlow   low_s  low  50
 xota      vdd 0 inp inm outp outm cmc ib_ota en tia_ota
 xcmfb     vdd 0 outp outm cm cmc ib_cmfb      tia_cmfb
 xfeedback 0 inp inm outp outm                 tia_feedback
-xdac      vdd 0 inp inm low low low low low low low ib_dac en tia_dac
+xdac      vdd 0 inp inm low low low low low low low ib_dac en low tia_dac
 xbias     vdd 0 ibias en ib_ota ib_cmfb ib_dac tia_bias
 cloadp    outp 0 2p
 cloadm    outm 0 2p

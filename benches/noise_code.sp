@@ -37,7 +37,7 @@ rmixm  inm  cm   5k noisy=0
 cmixm  inm  cm   2p
 
 * ----------------------------------------------------------------------------
-* Static controls: enabled, calibrated code, comparator idle
+* Static controls: enabled, calibrated code and done, comparator idle
 * ----------------------------------------------------------------------------
 
 ven    en_s     0  {vdd}
@@ -58,13 +58,15 @@ vcode0 code0_s  0  {vdd * b0}
 rcode0 code0_s  code0  50
 vlow   low_s    0  0
 rlow   low_s    low    50
+vdone  done_s   0  {vdd}
+rdone  done_s   done   50
 
 * ----------------------------------------------------------------------------
 * Device under test and loads
 * ----------------------------------------------------------------------------
 
 xdut   vdd 0 inp inm outp outm outp outm cm ibias en
-+ code6 code5 code4 code3 code2 code1 code0 low low cmp thule_null_blocks
++ code6 code5 code4 code3 code2 code1 code0 done low low cmp thule_null_blocks
 cloadp outp 0 2p
 cloadm outm 0 2p
 

@@ -27,20 +27,22 @@ rmixm  inm  cm   5k
 cmixm  inm  cm   2p
 
 * ----------------------------------------------------------------------------
-* Static controls: enabled, DAC at mid-code, comparator idle
+* Static controls: enabled, DAC at mid-code and done, comparator idle
 * ----------------------------------------------------------------------------
 
 ven    en_s   0    {vdd}
 ren    en_s   en   50
 vlow   low_s  0    0
 rlow   low_s  low  50
+vdone  done_s 0    {vdd}
+rdone  done_s done 50
 
 * ----------------------------------------------------------------------------
 * Device under test and loads
 * ----------------------------------------------------------------------------
 
 xdut   vdd 0 inp inm outp outm outp outm cm ibias en
-+ low low low low low low low low low cmp thule_null_blocks
++ low low low low low low low done low low cmp thule_null_blocks
 cloadp outp 0 2p
 cloadm outm 0 2p
 

@@ -31,7 +31,7 @@ rmixm  inm  cm   5k
 cmixm  inm  cm   2p
 
 * ----------------------------------------------------------------------------
-* Static controls: enabled, magnitude 40 (code5, code3), comparator idle
+* Static controls: enabled, magnitude 40 (code5, code3), done, comparator idle
 * ----------------------------------------------------------------------------
 
 ven    en_s    0     {vdd}
@@ -44,13 +44,15 @@ vfill  fill_s  0     0
 rfill  fill_s  fill  50
 vlow   low_s   0     0
 rlow   low_s   low   50
+vdone  done_s  0     {vdd}
+rdone  done_s  done  50
 
 * ----------------------------------------------------------------------------
 * Device under test and loads
 * ----------------------------------------------------------------------------
 
 xdut   vdd 0 inp inm outp outm outp outm cm ibias en
-+ sign high fill high fill fill fill low low cmp thule_null_blocks
++ sign high fill high fill fill fill done low low cmp thule_null_blocks
 cloadp outp 0 2p
 cloadm outm 0 2p
 

@@ -27,13 +27,15 @@ rmixm  inm  cm   5k
 cmixm  inm  cm   2p
 
 * ----------------------------------------------------------------------------
-* Static controls: enabled, DAC at mid-code, comparator idle
+* Static controls: enabled, DAC at mid-code and done, comparator idle
 * ----------------------------------------------------------------------------
 
 ven    en_s   0    {vdd}
 ren    en_s   en   50
 vlow   low_s  0    0
 rlow   low_s  low  50
+vdone  done_s 0    {vdd}
+rdone  done_s done 50
 
 * ----------------------------------------------------------------------------
 * Tian probes between the OTA outputs and the output nodes
@@ -51,7 +53,7 @@ iprbm  0     op_m  dc 0 ac 0
 * ----------------------------------------------------------------------------
 
 xdut   vdd 0 inp inm outp outm op_p op_m cm ibias en
-+ low low low low low low low low low cmp thule_null_blocks
++ low low low low low low low done low low cmp thule_null_blocks
 cloadp outp 0 2p
 cloadm outm 0 2p
 

@@ -332,3 +332,108 @@ cell, and the calibration bench probes it on the extracted block (run S5).
 bias_output_error holds each output at 0.4 V and at 1.1 V (run B1). The DAC's
 device type and dummies, and the synchronizer of track and the times at which
 the reader may track, wait for the DAC and the tracking mode.
+
+5. Findings on the DAC at the nulling code, the reference input and the macro
+=============================================================================
+
+The landed design was run at the code that nulls the leakage, and the plan's
+sections on the DAC's gate filter, the reference input and the drawn macro
+were reviewed in the same way. The table below keeps each finding with the run
+or row that covers it. Run S6 is named in the README's results. DR-30, DR-32
+to DR-35 and DR-40 belong to the reference input and the drawn macro, and are
+not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-30
+     - With en low the bias tree still sinks the whole 10 uA reference.
+     - minor
+     - The reference path opens while en is low, and every bench feeds
+       ibias through one reference model.
+     - Not built yet (reference input).
+   * - DR-31
+     - With the code at magnitude 40 against +10 uA the input noise at
+       500 kHz is 3.32, 3.09 and 3.57 pA/rtHz at tt, slow and fast. About
+       65% of the output noise power comes from the bias tree, which the
+       40 replica units copy onto the units' gate line.
+     - serious
+     - A res_high_po of 2.8 MOhm between the replica's gate and the
+       magnitude units' gates, bypassed by a transmission gate until done
+       rises. done is a pin of tia_dac and of the analog top.
+     - Row ``noise_code`` (noise_code bench, magnitude 40 of each sign,
+       every corner) and the fault ``dac_bypass_inverted`` (run S6).
+   * - DR-32
+     - A series switch at the reference pin works as a source follower at
+       slow.
+     - serious
+     - A wide nfet_01v8 or matched switches at the vss end, chosen by the
+       rows.
+     - Not built yet (reference input).
+   * - DR-33
+     - With the macro body listed, the calibration's probe and the model
+       bench lose their paths.
+     - serious
+     - Every whole-circuit deck places the macro body itself.
+     - Not built yet (drawn macro).
+   * - DR-34
+     - The macro's GDS does not depend on the leaves' GDS.
+     - serious
+     - The four leaf GDS are prerequisites of the macro's GDS.
+     - Not built yet (drawn macro).
+   * - DR-35
+     - The route budgets cannot be read from a flat extraction, and the
+       mirrored pairs are unequal.
+     - minor
+     - A hierarchical extraction for the routes, and a meander on the
+       shorter member of each pair.
+     - Not built yet (drawn macro).
+   * - DR-36
+     - At magnitude 40 the decoders hold the ON switches' gates at vdd, so
+       their gate capacitance couples the supply into one input. The supply
+       gain is -44.0, -41.5 and -44.9 dB at tt, slow and fast, and -40.7,
+       -38.7 and -41.5 dB at magnitude 63.
+     - serious
+     - The NOR gates that drive the switch gates take their supply from an
+       RC filter of 200 kOhm and 8 pF (100 kHz). Shorted dummy switches on
+       the opposite input were tried first and failed at slow (see the
+       design failures).
+     - Rows ``supply_gain_code_pos`` and ``supply_gain_code_neg``
+       (magnitude 40) and ``supply_gain_code63_pos`` and
+       ``supply_gain_code63_neg`` (magnitude 63), each at most -40 dB at
+       every corner (psrr_code bench, run S6).
+   * - DR-37
+     - A minimal nfet_01v8 bypass turns itself off at slow, where the gate
+       line sits near 0.96 V, and the calibration ends on magnitude 62.
+     - serious
+     - The bypass is a transmission gate, pfet_01v8_lvt and nfet_01v8_lvt
+       of 1/0.35 um, so the PMOS carries the line at slow.
+     - Rows ``residual_drift`` and ``residual_drift_typical`` (cal bench,
+       every test current) and ``dac_settling`` at slow (run S6).
+   * - DR-38
+     - No row showed the step that the bypass's charge leaves on the
+       filtered line.
+     - minor
+     - The DAC bench holds magnitude 63, raises done and reads the step of
+       the current sunk from inp.
+     - Row ``dac_done_step`` (dac bench, every corner, run S6).
+   * - DR-39
+     - The filter raises the noise at the bottom of the band, and its R was
+       sized on the wrong capacitance.
+     - minor
+     - R sized for a corner below 10 kHz at fast on the schematic's gate
+       capacitance. The noise at 10 kHz, 40 kHz and 500 kHz and the
+       integrated figure are recorded against the nulled leakage.
+     - ``make noise-record`` and the forecast's sensitivity at the code
+       (datasheet, section 5).
+   * - DR-40
+     - The macro's pin list lacked done.
+     - minor
+     - done on the macro's south edge and in the integration table.
+     - Not built yet (drawn macro). done is a pin of the SPICE top.

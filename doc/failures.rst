@@ -394,3 +394,57 @@ corner on the working tree, and layout failures from ``signoff extract`` and
      - Magic via.5a and via.4a at the gate vias of the 0.15 um switches.
      - The gate bar is as wide as the gate, narrower than the via.
      - An m1 pad under each such via.
+
+6. DAC at the nulling code
+==========================
+
+The noise and the supply gain were first run with the code held where it
+nulls the leakage, on the circuit as it stood before this repair (commit
+58dd768, ``signoff sim`` of noise_code and psrr_code at each corner). The
+input noise at 500 kHz with magnitude 40 against +10 uA was 3.32, 3.09 and
+3.57 pA/rtHz at tt, slow and fast, against 1.95, 1.62 and 2.28 at mid-code.
+At tt the bias tree gave about 65% of the output noise power of the devices
+(its NMOS reference pair 52%, the PMOS mirror most of the rest), the core 23%
+and the DAC's own units 12%. The supply gain at magnitude 40 was -44.0, -41.5
+and -44.9 dB, and at magnitude 63 -40.7, -38.7 and -41.5 dB. The failures
+below were met while the repair was designed, each from ``signoff sim`` of one
+bench on the working tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 30 26
+
+   * - Block
+     - Symptom
+     - Cause
+     - Fix
+   * - tia_dac
+     - Input noise at magnitude 40 over the 3 pA/rtHz of the noise row at
+       tt and fast (3.32 and 3.57 pA/rtHz at 500 kHz).
+     - The 40 replica units copy the bias tree's noise onto the gate line
+       that the 63 magnitude units share, with a gain of 40/41 at
+       magnitude 40.
+     - A 2.8 MOhm res_high_po (ten segments of 300/0.35 um) from the
+       replica's gate to the units' gates, 7.9 kHz at fast, shorted by a
+       transmission gate until done rises. 2.14, 1.82 and 2.47 pA/rtHz.
+   * - tia_dac
+     - With shorted dummy switches on the opposite input, the supply gain
+       at magnitude 40 reached -69 dB at tt and -71 dB at fast, but only
+       -44.8 dB at slow, and -41.6 dB at magnitude 63.
+     - At slow the ON switch sits in weak inversion (1.62 V on its gate,
+       0.88 V at its drain), so the unit node follows the gate and its
+       capacitance is charged from the input. A dummy with its channel
+       shorted cannot mirror that. With the decoders fed from an ideal
+       quiet rail the figure was -68 dB at slow.
+     - The NOR gates that drive the switch gates take a filtered rail, and
+       the dummies were removed.
+   * - tia_dac
+     - With a rail of 400 kOhm and 4 pF the largest switch drop at slow
+       rose from 36.2 to 59.3 mV, over the 50 mV of dr10_dac_switch_vds.
+     - The switch gates draw their charge from the rail at a code change,
+       and the bench reads the drop 0.9 us after the full-scale step,
+       while the dip has not yet recovered. In weak inversion the unit
+       node follows the gate one for one.
+     - 200 kOhm and 8 pF, the same 100 kHz corner with half the dip. The
+       drop is 47.5 mV at slow, and the supply gain at most -60.6 dB at
+       every corner.

@@ -30,11 +30,12 @@ acal [digital_cmp digital_en digital_rst_n digital_clk]
 * A dac_bridge drives 1.0 V for a one unless out_high is given.
 aoutputs [digital_done digital_cmp_en digital_code6 digital_code5 digital_code4
 +         digital_code3 digital_code2 digital_code1 digital_code0]
-+        [%vd(done vss) %vd(cmp_en_bridge vss) %vd(code6_bridge vss) %vd(code5_bridge vss)
++        [%vd(done_bridge vss) %vd(cmp_en_bridge vss) %vd(code6_bridge vss) %vd(code5_bridge vss)
 +         %vd(code4_bridge vss) %vd(code3_bridge vss) %vd(code2_bridge vss)
 +         %vd(code1_bridge vss) %vd(code0_bridge vss)] output_bridge
 .model output_bridge dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
+xbuffer_done   done_bridge   vss vss vdd vdd done   sky130_fd_sc_hd__buf_2
 xbuffer_cmp_en cmp_en_bridge vss vss vdd vdd cmp_en sky130_fd_sc_hd__buf_2
 xbuffer_code6  code6_bridge  vss vss vdd vdd code6  sky130_fd_sc_hd__buf_2
 xbuffer_code5  code5_bridge  vss vss vdd vdd code5  sky130_fd_sc_hd__buf_2

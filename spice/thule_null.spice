@@ -15,9 +15,9 @@
 * ----------------------------------------------------------------------------
 
 .subckt thule_null_blocks vdd vss inp inm outp outm op_p op_m vcm ibias en
-+ code6 code5 code4 code3 code2 code1 code0 clk cmp_en cmp
++ code6 code5 code4 code3 code2 code1 code0 done clk cmp_en cmp
 xcore  vdd vss inp inm op_p op_m outp outm vcm ib_ota ib_cmfb en tia_core
-xdac   vdd vss inp inm code6 code5 code4 code3 code2 code1 code0 ib_dac en tia_dac
+xdac   vdd vss inp inm code6 code5 code4 code3 code2 code1 code0 ib_dac en done tia_dac
 xcmp   vdd vss outp outm clk cmp_en cmp tia_comparator
 xbias  vdd vss ibias en ib_ota ib_cmfb ib_dac tia_bias
 xwires vss inp inm outp outm ib_ota ib_cmfb ib_dac thule_null_wires
@@ -28,7 +28,7 @@ xwires vss inp inm outp outm ib_ota ib_cmfb ib_dac thule_null_wires
 * ----------------------------------------------------------------------------
 
 .subckt thule_null vdd vss inp inm outp outm vcm ibias en
-+ code6 code5 code4 code3 code2 code1 code0 clk cmp_en cmp
++ code6 code5 code4 code3 code2 code1 code0 done clk cmp_en cmp
 xblocks vdd vss inp inm outp outm outp outm vcm ibias en
-+ code6 code5 code4 code3 code2 code1 code0 clk cmp_en cmp thule_null_blocks
++ code6 code5 code4 code3 code2 code1 code0 done clk cmp_en cmp thule_null_blocks
 .ends

@@ -123,6 +123,108 @@ def test_sample_figures_need_every_figure(tmp_path):
         forecast.sample_figures(tmp_path, "cmp", ["cmp_offset_mv"])
 
 
+def code_run(folder, logs):
+    for name, text in logs.items():
+        run = folder / "spec" / "noise_code" / name
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(text)
+    return folder
+
+
+def noise_log(density, integrated):
+    return (f"Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nin_pa_rthz = {density}\n"
+            f"in_10k_pa_rthz = 7.5\nin_40k_pa_rthz = 3.25\nin_int_na = {integrated}\n")
+
+
+def test_run_figures_reads_one_log(tmp_path):
+    (tmp_path / "run.log").write_text("in_int_na = 2.5\nin_pa_rthz = 2.1\n")
+    assert forecast.run_figures(tmp_path, ["in_pa_rthz", "in_int_na"]) == {"in_pa_rthz": 2.1, "in_int_na": 2.5}
+    with pytest.raises(forecast.ForecastError):
+        forecast.run_figures(tmp_path / "none", ["in_pa_rthz"])
+
+
+@pytest.mark.parametrize("name, values", [
+    ("tt_magnitude_40.0_sign_1", {"magnitude": 40.0, "sign": 1.0}),
+    ("tt_magnitude_0.0_sign_1.0", {"magnitude": 0.0, "sign": 1.0}),
+    ("tt_magnitude_63", {"magnitude": 63.0}),
+    ("ss_magnitude_40.0_sign_1", None),
+    ("tt_magnitude", None),
+])
+def test_run_values_from_folder_names(name, values):
+    assert forecast.run_values(name, "tt") == values
+
+
+def test_code_runs_by_sign_and_magnitude(tmp_path):
+    code_run(tmp_path, {"tt_magnitude_0.0_sign_1.0": noise_log(1.95, 2.24),
+                        "tt_magnitude_40.0_sign_0": noise_log(2.14, 2.55),
+                        "tt_magnitude_63.0": noise_log(2.3, 2.7),
+                        "ss_magnitude_40.0_sign_1": noise_log(9, 9)})
+    runs = forecast.code_runs(tmp_path)
+    assert sorted(runs) == [(0, 40), (1, 0), (1, 63)]
+    assert runs[(0, 40)]["in_pa_rthz"] == 2.14
+    assert runs[(1, 0)]["in_int_na"] == 2.24
+
+
+@pytest.mark.parametrize("text", [
+    "in_pa_rthz = 2.1\nin_10k_pa_rthz = 7.5\nin_40k_pa_rthz = 3.25\n",
+    noise_log(2.1, "2.5x"),
+    noise_log(2.1, "nan"),
+])
+def test_code_runs_fail_on_a_missing_or_garbled_figure(tmp_path, text):
+    code_run(tmp_path, {"tt_magnitude_0.0_sign_1": noise_log(1.95, 2.24), "tt_magnitude_40.0_sign_1": text})
+    with pytest.raises(forecast.ForecastError):
+        forecast.code_runs(tmp_path)
+
+
+def test_code_runs_fail_without_runs(tmp_path):
+    with pytest.raises(forecast.ForecastError):
+        forecast.code_runs(tmp_path)
+    code_run(tmp_path, {"ss_magnitude_40.0_sign_1": noise_log(2.1, 2.5)})
+    with pytest.raises(forecast.ForecastError):
+        forecast.code_runs(tmp_path)
+
+
+def test_code_sensitivities_against_hand_figures():
+    runs = {(1, 0): {"in_pa_rthz": 5.0, "in_int_na": 1.0},
+            (1, 40): {"in_pa_rthz": 2.0, "in_int_na": 3.0},
+            (0, 40): {"in_pa_rthz": 7.0, "in_int_na": 7.0}}
+    figures = forecast.code_sensitivities(runs)
+    # 2 pA/rtHz as in the hand figure above; 11 dB is 3.5481 in amplitude.
+    assert figures["sensitivity_code_na_rms"] == pytest.approx(8.0285, rel=1e-4)
+    assert figures["sensitivity_integrated_mid_code_na_rms"] == pytest.approx(3.5481, rel=1e-4)
+    assert figures["sensitivity_integrated_code_na_rms"] == pytest.approx(10.644, rel=1e-4)
+
+
+def test_code_sensitivities_need_both_codes():
+    with pytest.raises(forecast.ForecastError):
+        forecast.code_sensitivities({(1, 40): {"in_pa_rthz": 2.0, "in_int_na": 3.0}})
+    with pytest.raises(forecast.ForecastError):
+        forecast.code_sensitivities({(1, 0): {"in_pa_rthz": 2.0, "in_int_na": 3.0}})
+
+
+def test_noise_record_rows_carry_the_nulled_leakage():
+    figures = dict(in_pa_rthz=2.1, in_10k_pa_rthz=7.5, in_40k_pa_rthz=3.25, in_int_na=2.5)
+    rows = forecast.noise_record({(1, 63): figures, (1, 0): figures, (0, 40): figures})
+    assert [row[:3] for row in rows] == [[0, 40, pytest.approx(-10.0)], [1, 0, pytest.approx(0.0)],
+                                         [1, 63, pytest.approx(15.75)]]
+    assert rows[0][3:] == [2.1, 7.5, 3.25, 2.5]
+
+
+def test_record_table_columns_line_up_with_figures():
+    runs = {(1, 20): dict(in_pa_rthz=2.0, in_10k_pa_rthz=5.0, in_40k_pa_rthz=3.0, in_int_na=2.3)}
+    header, row = [line.split() for line in forecast.record_table(runs).splitlines()]
+    assert dict(zip(header, row)) == {"sign": "1", "magnitude": "20", "leakage_ua": "5.00",
+                                      "in_pa_rthz": "2.0000", "in_10k_pa_rthz": "5.0000",
+                                      "in_40k_pa_rthz": "3.0000", "in_int_na": "2.3000"}
+
+
+def test_noise_record_command(tmp_path, capsys):
+    run = code_run(tmp_path / "run", {"tt_magnitude_40.0_sign_1": noise_log(2.1, 2.5)})
+    assert forecast.main(["--noise-record", str(run), "--out", str(tmp_path)]) == 0
+    assert (tmp_path / "noise_record.txt").read_text() == capsys.readouterr().out
+    assert forecast.main(["--noise-record", str(tmp_path / "none"), "--out", str(tmp_path)]) == 1
+
+
 def test_cases_sit_a_third_of_an_lsb_from_boundaries():
     parameters = ideal()
     currents, signs, magnitudes = forecast.logic_cases(parameters)

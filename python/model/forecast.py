@@ -17,6 +17,9 @@ LIMIT = 25e-3
 CURRENT_RANGE = 10e-6
 CHANNEL_BANDWIDTH = 1.28e6
 SNR_DB = 11.0
+CODE_MAGNITUDE = 40
+DECK_SIGN = 1
+NOISE_FIGURES = ["in_pa_rthz", "in_10k_pa_rthz", "in_40k_pa_rthz", "in_int_na"]
 
 
 class ForecastError(Exception):
@@ -46,6 +49,17 @@ def read_parameters(path):
     return parameters
 
 
+def run_figures(folder, names):
+    """The figures of one run of a deck, from its run.log."""
+    log = Path(folder, "run.log")
+    if not log.is_file():
+        raise ForecastError(f"{log}: not found")
+    try:
+        return bench.read_figures(log.read_text(errors="replace"), names, log)
+    except bench.BenchError as error:
+        raise ForecastError(str(error)) from None
+
+
 def sample_figures(run_folder, bench_name, names):
     """One row of figures for each mismatch sample of a signoff sim run."""
     samples = sorted(Path(run_folder, "spec", bench_name).glob("*_sample_*"),
@@ -55,15 +69,50 @@ def sample_figures(run_folder, bench_name, names):
 
     rows = []
     for sample in samples:
-        log = sample / "run.log"
-        if not log.is_file():
-            raise ForecastError(f"{log}: not found")
-        try:
-            found = bench.read_figures(log.read_text(errors="replace"), names, log)
-        except bench.BenchError as error:
-            raise ForecastError(str(error)) from None
+        found = run_figures(sample, names)
         rows.append([found[name] for name in names])
     return np.array(rows)
+
+
+def run_values(name, corner):
+    """Parameters in a run folder's name (tt_magnitude_40.0_sign_1), or None
+    for a folder of another corner."""
+    if not name.startswith(corner + "_"):
+        return None
+    values, words = {}, []
+    for token in name[len(corner) + 1:].split("_"):
+        try:
+            values["_".join(words)] = float(token)
+            words = []
+        except ValueError:
+            words.append(token)
+    if words or "" in values:
+        return None
+    return values
+
+
+def code_runs(run_folder, corner="tt"):
+    """Noise figures of every noise_code run at one corner, keyed by sign and
+    magnitude."""
+    folder = Path(run_folder, "spec", "noise_code")
+    if not folder.is_dir():
+        raise ForecastError(f"{folder}: not found")
+
+    runs = {}
+    for run in sorted(folder.iterdir()):
+        values = run_values(run.name, corner)
+        if not run.is_dir() or not values or "magnitude" not in values:
+            continue
+        # A run without sign in its folder name has the deck's own.
+        key = (int(values.get("sign", DECK_SIGN)), int(values["magnitude"]))
+        figures = run_figures(run, NOISE_FIGURES)
+        unusable = [name for name, value in figures.items() if not np.isfinite(value)]
+        if unusable:
+            raise ForecastError(f"{run / 'run.log'}: {', '.join(unusable)} not finite")
+        runs[key] = figures
+    if not runs:
+        raise ForecastError(f"{folder}: no runs at {corner}")
+    return runs
 
 
 def mismatch_spreads(ota_run, cmp_run, dac_run, nominal):
@@ -105,6 +154,24 @@ def fixed_current(nominal, spreads, iin, parts=PARTS, seed=SEED):
     residuals, signs, magnitudes = sar.trim_parts(nominal, drawn, np.full(parts, iin), rng)
     codes = sar.signed_code(signs, magnitudes)
     return residuals, codes
+
+
+def code_sensitivities(runs, magnitude=CODE_MAGNITUDE, sign=1):
+    """Sensitivity at the calibrated code from the 500 kHz density, and at
+    mid-code and the calibrated code from the noise integrated over the band."""
+    def figures(wanted):
+        if (sign, wanted) not in runs:
+            raise ForecastError(f"no noise_code run at sign {sign}, magnitude {wanted}")
+        return runs[(sign, wanted)]
+
+    snr = 10 ** (SNR_DB / 20)
+    density = 1e-12 * figures(magnitude)["in_pa_rthz"]
+    return {
+        "code_magnitude": magnitude,
+        "sensitivity_code_na_rms": 1e9 * sar.sensitivity(density, CHANNEL_BANDWIDTH, SNR_DB),
+        "sensitivity_integrated_mid_code_na_rms": snr * figures(0)["in_int_na"],
+        "sensitivity_integrated_code_na_rms": snr * figures(magnitude)["in_int_na"],
+    }
 
 
 def sweep(nominal, points=6601):
@@ -153,6 +220,26 @@ def write_cases(path, nominal, source):
 
 
 # ----------------------------------------------------------------------------
+# Noise record against the code
+# ----------------------------------------------------------------------------
+
+def noise_record(runs):
+    """Sign, magnitude, nulled leakage (uA) and the noise figures, a row a run."""
+    return [[sign, magnitude, 1e6 * float(sar.signed_code(sign, magnitude)) * sar.LSB,
+             *(figures[name] for name in NOISE_FIGURES)]
+            for (sign, magnitude), figures in sorted(runs.items())]
+
+
+def record_table(runs):
+    columns = ["sign", "magnitude", "leakage_ua", *NOISE_FIGURES]
+    cells = [[str(row[0]), str(row[1]), f"{row[2]:.2f}", *(f"{value:.4f}" for value in row[3:])]
+             for row in noise_record(runs)]
+    widths = [max(len(text) for text in column) for column in zip(columns, *cells)]
+    return "\n".join("  ".join(text.rjust(width) for text, width in zip(line, widths))
+                     for line in [columns, *cells]) + "\n"
+
+
+# ----------------------------------------------------------------------------
 # Commands
 # ----------------------------------------------------------------------------
 
@@ -163,19 +250,30 @@ def print_figures(figures, out=sys.stdout):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="model.forecast")
-    parser.add_argument("--parameters", required=True, help="parameters.json of a model run")
+    parser.add_argument("--parameters", help="parameters.json of a model run")
     parser.add_argument("--ota", help="signoff sim run of ota_mm with mismatch samples")
     parser.add_argument("--cmp", help="signoff sim run of cmp with mismatch samples")
     parser.add_argument("--dac", help="signoff sim run of dac_mm with mismatch samples")
     parser.add_argument("--cal", help="signoff sim run of cal with mismatch samples")
+    parser.add_argument("--noise-code", help="signoff sim run of noise_code at tt, magnitudes 0 and 40")
+    parser.add_argument("--noise-record", help="tabulate this signoff sim run of noise_code at tt")
     parser.add_argument("--cases", help="write the logic bench's case file here")
     parser.add_argument("--out", required=True, help="folder for the figures and records")
     arguments = parser.parse_args(argv)
 
     try:
-        nominal = read_parameters(arguments.parameters)
         out = Path(arguments.out)
         out.mkdir(parents=True, exist_ok=True)
+
+        if arguments.noise_record:
+            table = record_table(code_runs(arguments.noise_record))
+            (out / "noise_record.txt").write_text(table)
+            print(table, end="")
+            return 0
+
+        if not arguments.parameters:
+            raise ForecastError("the forecasts need --parameters")
+        nominal = read_parameters(arguments.parameters)
 
         if arguments.cases:
             count = write_cases(arguments.cases, nominal, "the model bench at tt, no mismatch")
@@ -185,6 +283,7 @@ def main(argv=None):
         if not (arguments.ota and arguments.cmp and arguments.dac):
             raise ForecastError("the forecasts need the ota_mm, cmp and dac_mm runs")
         spreads = mismatch_spreads(arguments.ota, arguments.cmp, arguments.dac, nominal)
+        code = code_sensitivities(code_runs(arguments.noise_code)) if arguments.noise_code else {}
 
         if arguments.cal:
             return compare_cal(nominal, spreads, arguments.cal, out)
@@ -199,6 +298,7 @@ def main(argv=None):
             "samples": len(spreads["cmp_offset"]),
             **trim_yield(nominal, spreads),
             "sensitivity_na_rms": 1e9 * sar.sensitivity(input_noise, CHANNEL_BANDWIDTH, SNR_DB),
+            **code,
         }
         with open(out / "forecast.txt", "w") as report:
             print_figures(figures, report)
