@@ -664,3 +664,59 @@ figures that the change moved are given in the table below.
 The settled common-mode error is now at most 4.7 mV at any crossing, against
 4.33 mV in run C5, and the extracted comparator's offset without mismatch is
 -0.11 to -0.15 mV at the crossings.
+
+6. After the DAC's gate-line filter and driver rail
+===================================================
+
+Run C7, ``make crossed`` of 2026-12-21 on commit 93662b4, ran the 36 benches
+above and the two benches at the nulling code (noise_code, psrr_code), 44
+runs that took 1569 s in all on this host beside other runs. Every row was met
+at every crossing, and every figure of the table in section 5 is within 0.1
+of its value in run C6 (the bias tree's headroom at X3 reads 84.0 mV).
+The figures of the DAC at the nulling code are given in the table below, the
+noise as the worse sign and the supply gain as the worse sign at each
+magnitude.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure (run C7)
+     - X1
+     - X2
+     - X3
+     - X4
+   * - Noise at 500 kHz, magnitude 40 (pA/rtHz)
+     - 1.82
+     - 2.48
+     - 1.97
+     - 2.29
+   * - Supply gain at 1 MHz, magnitude 40 (dB)
+     - -62.5
+     - -65.2
+     - -62.7
+     - -62.9
+   * - Supply gain at 1 MHz, magnitude 63 (dB)
+     - -60.9
+     - -61.9
+     - -61.3
+     - -59.3
+   * - DAC switch drop (mV)
+     - 47.5
+     - 3.3
+     - 45.0
+     - 0.6
+   * - DAC current step when done rises (nA)
+     - 2.43
+     - 1.13
+     - 2.38
+     - 3.76
+   * - DAC bit-5 error 5 us after enable (nA)
+     - 0.19
+     - 0.64
+     - 0.18
+     - 1.11
+
+The switch drop is largest at the slow crossings, where the ON switches sit
+in weak inversion and the bench reads the drop 0.9 us after a full-scale code
+step, while the driver rail still recovers from charging the switch gates.

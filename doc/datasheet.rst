@@ -22,7 +22,10 @@ is fully differential, every bias is referred to the rail that it controls, and
 the output common mode follows an external quiet reference. The trim current
 is sunk to ground by cascoded NMOS sinks, and every unit that the code does
 not need is dumped to vdd, so the supply current does not change with the code
-and mid-code puts no DAC noise on the inputs.
+and mid-code puts no DAC noise on the inputs. Once the calibration is done, the
+gate line of the magnitude units is low-pass filtered and the switch gates are
+driven from a filtered rail, so the DAC stays quiet at the code that the
+leakage sets (section 5.1).
 
 Every figure below names the run that printed it. The runs are listed in
 section 12.
@@ -40,7 +43,7 @@ The blocks are connected as shown below.
            |             ^ CM part of the stage-1 loads      |
            |        tia_cmfb (DDA) <----------- outp, outm, vcm
            |        Rf || Cf, outm to inp and outp to inm (tia_core)
-           +------- tia_dac (7-bit NMOS sinks) <-- code[6:0] <-- thule_null_cal <-- cmp
+           +------- tia_dac (7-bit NMOS sinks) <-- code[6:0], done <-- thule_null_cal <-- cmp
    ibias o--> tia_bias (cascode mirror tree) --> every bias current, gated by en
 
 The blocks and their views are given in the table below. The core
@@ -70,7 +73,9 @@ DAC is simulated as a schematic.
    * - tia_dac
      - schematic
      - Sign and magnitude current-steering DAC, 0.25 uA an LSB, cascoded
-       NMOS sinks switched to inp, inm or the dump
+       NMOS sinks switched to inp, inm or the dump. The units' gate line is
+       filtered by 2.8 MOhm once done rises, and the switch drivers take a
+       rail filtered at 100 kHz
    * - tia_comparator
      - layout (Magic)
      - StrongARM latch with an SR latch on its outputs, clocked by clk AND
@@ -116,6 +121,10 @@ The analog top ``thule_null`` has the pins below.
    * - code6 to code0
      - input
      - DAC code, code6 is the sign and code5 to code0 the magnitude
+   * - done
+     - input
+     - calibration done, from the state machine through a
+       sky130_fd_sc_hd__buf_2, high puts the DAC's gate-line filter in
    * - clk
      - input
      - 4 MHz comparator clock
@@ -233,127 +242,127 @@ currents -10, 0 and +10 uA, and at tt also -3 and +5 uA.
      - -4.95 mV
      - tt, -3 uA
      - schematic (DAC)
-     - S5
+     - S6
    * - Output offset before trim (reported)
      - none
      - 219.1 mV
      - slow
      - schematic (DAC)
-     - S5
+     - S6
    * - Calibration done, from enable
      - at most 20 us
      - 16.0 us
      - every corner
      - schematic (DAC)
-     - S5
+     - S6
    * - Power after calibration, 1.8 V, 27 C
      - at most 3 mW
      - 1.16 mW
      - tt
      - schematic (DAC)
-     - S5
+     - S6
    * - Transimpedance, 10 kHz to 1.3 MHz, lowest
      - at least 84 dBOhm
      - 84.82 dBOhm
      - fast
      - schematic (DAC)
-     - S5
+     - S6
    * - Transimpedance, 10 kHz to 1.3 MHz, highest
      - at most 88 dBOhm
      - 86.81 dBOhm
      - slow
      - schematic (DAC)
-     - S5
+     - S6
    * - Input noise at 500 kHz, DAC at mid-code
      - at most 3 pA/rtHz
      - 2.28 pA/rtHz
      - fast
      - schematic (DAC)
-     - S5
+     - S6
    * - Phase margin, worse of both loops
      - at least 50 deg
      - 65.4 deg
      - fast
      - schematic (DAC)
-     - S5
+     - S6
    * - Supply gain at 1 MHz
      - at most -30 dB
      - -75.8 dB
      - slow
      - schematic (DAC)
-     - S5
+     - S6
    * - Supply gain at 1 MHz, 20 mismatch samples
      - at most -30 dB
-     - -59.0 dB
+     - -58.6 dB
      - tt
      - schematic (DAC)
-     - S5
+     - S6
    * - Supply gain at 1 MHz (stretch)
      - at most -40 dB
      - -75.8 dB
      - slow
      - schematic (DAC)
-     - S5
+     - S6
    * - THD, 1 Vpp at 200 kHz (stretch)
      - at most -50 dB
      - -98.6 dB
      - tt
      - schematic (DAC)
-     - S5
+     - S6
    * - Model code less transistor code
      - within +/-1 LSB
      - +1 LSB
      - tt, +10 uA
      - model and schematic (DAC)
-     - S5
+     - S6
    * - Logic bench failures
      - 0
      - 0
      - RTL
      - Icarus
-     - S5
+     - S6
    * - Unknown outputs after reset
      - 0
      - 0
      - RTL
      - Icarus
-     - S5
+     - S6
    * - Routing, antenna and DRC violations
      - 0
      - 0
      - routed
      - OpenROAD flow
-     - S5
+     - S6
    * - Setup slack, 5% derate
      - at least 0 ns
      - 116.8 ns
      - slow Liberty
      - routed, extracted RC
-     - S5
+     - S6
    * - Hold slack, 5% derate
      - at least 0 ns
      - 0.107 ns
      - fast Liberty
      - routed, extracted RC
-     - S5
+     - S6
    * - Core transimpedance, lowest
      - at least 84 dBOhm
      - 84.81 dBOhm
      - fast
      - layout
-     - T3
+     - T4
    * - Comparator decision, +1 and -1 mV
      - at most 100 ns
      - 4.29 ns
      - slow, -1 mV
      - layout
-     - K1
+     - K2
    * - Bias output error, 0.4 and 1.1 V
      - within +/-5%
      - +0.60%
      - fast, 0.4 V
      - layout
-     - B1
+     - B2
 
 The setup and hold rows take in recovery and removal on the synchronized
 reset. Setup slack at the fast corner is 118.6 ns and hold slack at the slow
@@ -408,11 +417,42 @@ review".
      - 0.49 us
      - fast
      - schematic (DAC)
-   * - Supply gain at magnitude 40, either sign
-     - at most -30 dB
-     - -41.4 dB
+   * - Input noise at 500 kHz, magnitude 40 against +10 and -10 uA,
+       done high
+     - at most 3 pA/rtHz
+     - 2.47 pA/rtHz
+     - fast
+     - schematic (DAC)
+   * - Supply gain at 1 MHz, magnitude 40, either sign
+     - at most -40 dB
+     - -62.5 dB
      - slow
      - schematic (DAC)
+   * - Supply gain at 1 MHz, magnitude 63, either sign
+     - at most -40 dB
+     - -60.6 dB
+     - tt
+     - schematic (DAC)
+   * - Output drift 4 to 5 us after done, against 0.2 to 1.2 us
+     - within +/-1 mV
+     - -0.008 mV
+     - fast, +10 uA
+     - schematic (DAC)
+   * - DAC current step when done rises, magnitude 63
+     - at most 25 nA
+     - 3.67 nA
+     - fast
+     - schematic
+   * - DAC switch drop, read 0.9 us after a full-scale step
+     - at most 50 mV
+     - 47.5 mV
+     - slow
+     - schematic
+   * - DAC bit-5 error 5 us after enable
+     - at most 25 nA
+     - 1.16 nA
+     - fast
+     - schematic
    * - Smallest vds - vdsat, OTA
      - at least 50 mV
      - 172 mV
@@ -449,27 +489,96 @@ review".
      - fast
      - schematic (DAC)
 
-All figures of this table are from run S5. With en low after a calibration
+All figures of this table are from run S6. With en low after a calibration
 the standby current is 0.023 uA at tt and 0.017 uA at slow, the reference
 of 10 uA flows to vss through its own pin, and the output common mode rests
 at 0.900 to 0.906 V.
 
+5.1 DAC at the nulling code
+---------------------------
+
+The specification judges the noise and the supply gain at mid-code, where
+every unit is dumped and the DAC adds nothing. In use the code sits where it
+nulls the leakage, so the same figures are judged there too, at magnitude 40
+(10 uA) of each sign and, for the supply gain, at full scale. Two parts of
+tia_dac keep them low.
+
+The 40 replica units copy ib_dac onto their gate line, and at magnitude 40
+the 63 magnitude units would pass the bias tree's noise to the inputs with a
+gain of 40/41. The magnitude units' gates are therefore fed through a
+res_high_po of 2.8 MOhm (ten segments of 300/0.35 um), whose corner with the
+units' gate capacitance is 7.9 kHz at fast on the schematic. The filter
+cannot settle in the 16 clocks before the sign decision, so a transmission
+gate (pfet_01v8_lvt and nfet_01v8_lvt of 1/0.35 um) shorts it until done
+rises. The PMOS carries the line at slow, where it sits near 0.96 V and an
+NMOS alone would turn itself off. en low clears done, so the bypass closes
+and the DAC's pull-down takes both lines to vss.
+
+The decoders hold the gates of the ON switches at their supply. At slow the
+switches sit in weak inversion, so the unit node follows the gate, and a
+dummy switch on the other input cannot balance the coupling. The NOR gates
+that drive the switch gates therefore take their supply through 200 kOhm with
+8 pF of MOS capacitance (100 kHz), which draws only leakage in steady state.
+
+The input noise against the nulled leakage at tt, sign 1, is given in the
+table below, each cell before the repair (run R1) and after it (run R2). The
+mixer carries the leakage that the code nulls, and its 5 kOhm are noiseless.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Magnitude (leakage)
+     - 10 kHz
+     - 40 kHz
+     - 500 kHz
+     - 10 kHz to 1.28 MHz
+   * - 0 (0 uA)
+     - 3.60 / 3.60
+     - 2.46 / 2.46
+     - 1.95 / 1.95
+     - 2.24 / 2.24
+   * - 20 (5 uA)
+     - 4.45 / 4.88
+     - 3.12 / 2.72
+     - 2.40 / 2.04
+     - 2.71 / 2.36
+   * - 40 (10 uA)
+     - 6.28 / 7.45
+     - 4.46 / 3.25
+     - 3.32 / 2.14
+     - 3.67 / 2.55
+   * - 63 (15.75 uA)
+     - 8.82 / 10.84
+     - 6.30 / 4.07
+     - 4.59 / 2.27
+     - 5.02 / 2.81
+
+Noise densities are in pA/rtHz and the integrated noise in nA rms. Above
+about 20 kHz the filter removes most of the bias chain's noise, and at
+500 kHz the DAC's own units and the OTA's input pair lead. Below the corner
+the resistor's own noise reaches the units, so the noise at 10 kHz rises
+with the code, and the figure integrated over the widest channel is the one
+to compare. The supply gain at 1 MHz at the nulling codes is given in section 5,
+-62.5 dB at worst at magnitude 40 and -60.6 dB at magnitude 63, against
+-41.5 and -38.7 dB before the repair.
+
 6. Typical curves
 =================
 
-The transimpedance at the three corners is shown below (run P2). The grey band
+The transimpedance at the three corners is shown below (run P3). The grey band
 is the 86 +/- 2 dBOhm window, and the vertical lines mark 10 kHz and 1.3 MHz.
 
 .. image:: plots/transimpedance.png
 
 The input-referred current noise at tt with the mixer's 5 kOhm noiseless is
-shown below (run P2). It comes from the model bench's noise run, and flicker
+shown below (run P3). It comes from the model bench's noise run, and flicker
 noise of the input pair sets its rise below 20 kHz.
 
 .. image:: plots/input_noise.png
 
 The loop gain of the differential and common-mode loops at tt, taken with
-Tian's probes at the OTA outputs, is shown below (run P2).
+Tian's probes at the OTA outputs, is shown below (run P3).
 
 .. image:: plots/loop_gain.png
 
@@ -500,17 +609,18 @@ table below, in clocks of 250 ns from the synchronized release.
        when cmp equals the sign
    * - done
      - 60
-     - done rises, 15 us after the synchronized release
+     - done rises, 15 us after the synchronized release, and the DAC's
+       gate-line filter goes in
 
 cmp_en is launched on the falling edge of clk, so it is steady through each
 high phase and the clock gate in the comparator makes no short pulse. Note
 that dropping en while clk and cmp_en are both high clears cmp_en at once and
 cuts that comparator pulse short. The search restarts in any case.
 
-The calibration at tt with +10 uA is shown below (run P2). Enable rises at
+The calibration at tt with +10 uA is shown below (run P3). Enable rises at
 1 us and reset is released at 1.53 us. The output starts at 199 mV, the sign is
 taken at 6.5 us, and done rises at 17.0 us (16.0 us from enable) on sign 1
-and magnitude 39 with 4.86 mV left.
+and magnitude 39 with 4.89 mV left.
 
 .. image:: plots/calibration.png
 
@@ -541,7 +651,7 @@ loop core (``benches/ota_mm.sp``) and Vos,cmp from the comparator's bisection
 (``benches/cmp.sp``). The output noise is taken at 500 kHz, and its noise
 bandwidth is the integral of the whole spectrum up to 1 GHz over that density
 squared. The parameters at tt without mismatch are given in the table below
-(run S5).
+(run S6).
 
 .. list-table::
    :header-rows: 1
@@ -576,7 +686,7 @@ squared. The parameters at tt without mismatch are given in the table below
 ----------------------------------
 
 At tt without mismatch the model's search and the whole-circuit calibration
-give the codes below (run S5). The model decides without vn here, because the
+give the codes below (run S6). The model decides without vn here, because the
 transistor transient is noiseless.
 
 .. list-table::
@@ -624,7 +734,7 @@ a leakage current uniform over -10 to +10 uA, its OTA and comparator offsets
 from normal distributions fitted to 20 mismatch samples of the block benches,
 and its six bit currents from their joint normal distribution, so that a
 shared bias error moves every bit together. Each decision draws its own vn.
-The results are given in the table below (run P2).
+The results are given in the table below (run P3).
 
 .. list-table::
    :header-rows: 1
@@ -646,16 +756,21 @@ The results are given in the table below (run P2).
      - 7.81 nA rms
    * - The same at the fast corner, from the noise row (2.28 pA/rtHz)
      - 9.15 nA rms
+   * - The same at tt with the code at magnitude 40 (2.14 pA/rtHz)
+     - 8.60 nA rms
+   * - From the noise integrated over 10 kHz to 1.28 MHz, tt, mid-code and
+       magnitude 40
+     - 7.93 and 9.04 nA rms
 
-The sensitivity takes the density at 500 kHz as flat across the channel and
-11 dB as the SNR that the reader needs for FM0 with ASK (Design and
+The sensitivity takes the density at 500 kHz as flat across the channel, or
+the noise integrated over the channel where that is said, and 11 dB as the SNR that the reader needs for FM0 with ASK (Design and
 Integration of A Single-chip CMOS Transceiver for Passive UHF RFID Readers,
 section 2.3.2). ngspice has no periodic noise analysis, so the noise that the
 clocked comparator sees is an estimate from .noise, and the comparator's own
 noise is left out.
 
 The residual after trim and the final code across the whole DAC range, without
-mismatch or noise, are shown below (run P2). The residual is a sawtooth of one
+mismatch or noise, are shown below (run P3). The residual is a sawtooth of one
 LSB (5 mV) that keeps the sign's polarity, and leaves the range past the full
 scale of 15.76 uA.
 
@@ -666,7 +781,7 @@ scale of 15.76 uA.
 
 ``make cal-mismatch`` runs the whole-circuit calibration at tt and +10 uA on 8
 mismatch samples and sets the model's forecast at the same current beside it
-(run M2). It is kept out of CI.
+(run M3). It is kept out of CI.
 
 .. list-table::
    :header-rows: 1
@@ -676,20 +791,23 @@ mismatch samples and sets the model's forecast at the same current beside it
      - Transistors, 8 samples
      - Model, 10^4 parts
    * - Mean residual
-     - 2.39 mV
+     - 2.25 mV
      - 2.23 mV
    * - sigma of the residual
-     - 1.37 mV
+     - 2.12 mV
      - 1.94 mV
    * - Largest residual
-     - 4.22 mV
+     - 6.00 mV
      - 9.20 mV
    * - Final codes
-     - +39 to +42
+     - +38 to +44
      - +37 to +43 (1st to 99th percentile)
 
-The eight samples lie inside the model's spread. The model's sigma is about
-1.4 times the transistors', which 8 samples can neither confirm nor rule out.
+Seven samples end inside the model's 1st to 99th percentile of codes, and one
+ends on +44, one code above it, with 2.71 mV left. The samples are other draws
+than those of run M2 (codes +39 to +42, sigma 1.37 mV), most likely because
+the DAC now holds more devices that draw mismatch from the same seeds. Eight
+samples can neither confirm nor rule out a difference between the two sigmas.
 
 9. Calibration logic
 ====================
@@ -701,16 +819,13 @@ and final codes that ``make cases`` writes to ``tests/cases/logic_cases.txt``.
 Its comparator resolves only on a rising clk while cmp_en is high, drives cmp
 5 ns later and starts unknown. The 258 test currents sit a third of an LSB
 either side of every code boundary and past both full-scale ends, and the
-cases cycle through the orders of en and rst_n. Run S5, on the case file
-written while the comparator was a schematic, gave 309 calibrations and 0
-failures.
-The file written from the parameters of run P2, which carry the extracted
-comparator's offset of -0.137 mV, gives the same in ``signoff sim
-signoff/thule_null.toml logic``.
+cases cycle through the orders of en and rst_n. Run S6, on the case file
+written from the parameters of run P2, which carry the extracted comparator's
+offset of -0.137 mV, gave 309 calibrations and 0 failures.
 
 The reset test (``tb/thule_null_cal_reset_tb.sv``, bench ``reset``) starts in
 Icarus from unknown state, releases reset in both orders of en and rst_n and
-runs a whole calibration each time. Run S5 found no unknown output, no unknown
+runs a whole calibration each time. Run S6 found no unknown output, no unknown
 state register after the first clock edge and done at 60 clocks.
 
 The stock OpenROAD flow (``flow/run.sh``) takes the state machine through
@@ -756,17 +871,17 @@ table below.
      - 65 x 219.1 um, 14242 um2
      - 1088 fF
      - 84.81 dBOhm at fast
-     - T3
+     - T4
    * - tia_comparator
      - 1094.4 um2
      - 113.9 fF
      - 4.29 ns at slow
-     - K1
+     - K2
    * - tia_bias
      - 69.4 x 31.6 um, 2194.8 um2
      - 362.1 fF
      - +0.60% at fast
-     - B1
+     - B2
 
 The core is shown below, then the comparator and the bias tree (generated by
 ``make layout-png``).
@@ -780,14 +895,15 @@ The core is shown below, then the comparator and the bias tree (generated by
 11. Planted faults
 ==================
 
-The configurations hold four planted faults, each a patch under
+The configurations hold five planted faults, each a patch under
 ``tests/faults/`` that sign-off applies to a copy. The bias tree and the
 comparator are drawn, so a slip in their schematic alone would fail LVS and
 reach no bench. Each of their two faults therefore patches the same slip into
 the schematic and into the layout script, the copy is rebuilt by ``make
 netlist layout``, LVS passes, and the extracted block carries the slip to its
-row. The faults are given in the table below, and runs S5 and T3 caught all
-four.
+row. The DAC is still a schematic, so its fault patches the schematic alone
+and is rebuilt by ``make netlist``. The faults are given in the table below,
+and runs S6 and T4 caught all five.
 
 .. list-table::
    :header-rows: 1
@@ -800,6 +916,10 @@ four.
      - OTA copy M7 of the bias mirror at W = 2.4 um for 24 um, in the
        schematic and the layout, so ib_ota falls to a tenth
      - noise
+   * - dac_bypass_inverted
+     - the two gates of the DAC's filter bypass swapped, so the filter is
+       shorted once done is high and in during the search
+     - noise_code
    * - comparator_output_before_latch
      - comparator output inverter fed from the StrongARM stage ahead of
        the SR latch, in the schematic and the layout
@@ -809,7 +929,7 @@ four.
      - logic_bench
    * - layout_rf_segment_swapped
      - one Rf segment drawn on the wrong side
-     - LVS of tia_core (run T3)
+     - LVS of tia_core (run T4)
 
 12. Runs
 ========
@@ -822,20 +942,31 @@ The figures of this datasheet come from the runs below.
 
    * - Run
      - Command
-   * - S5
+   * - S6
      - ``signoff run signoff/thule_null.toml`` in CI on a clean clone of
-       commit e63fb4f
-   * - T3
+       commit 93662b4
+   * - T4
      - ``signoff run signoff/tia_core.toml`` in the same CI run
-   * - K1
+   * - K2
      - ``signoff run signoff/tia_comparator.toml`` in the same CI run
-   * - B1
+   * - B2
      - ``signoff run signoff/tia_bias.toml`` in the same CI run
    * - P2
+     - ``make plots`` on commit e63fb4f, whose model parameters wrote the
+       logic bench's case file (``make cases``)
+   * - P3
      - ``make plots``, which runs ``make forecast`` and the ac, stab and
-       cal benches, on commit e63fb4f
+       cal benches, on commit 93662b4
    * - M2
      - ``make cal-mismatch`` on commit e63fb4f
+   * - M3
+     - ``make cal-mismatch`` on commit 93662b4
+   * - R1
+     - ``signoff sim signoff/thule_null.toml noise_code --corner tt
+       --samples 0 --at magnitude=0,20,40,63`` on commit 58dd768, before the
+       gate-line filter and the driver rail
+   * - R2
+     - ``make noise-record`` on commit 93662b4
 
 The plots are generated by ``python/plots.py`` from the runs of ``make
 plots``, and the layout pictures by ``layout/layout_png.py``.

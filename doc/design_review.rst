@@ -402,8 +402,8 @@ not built yet.
      - serious
      - The NOR gates that drive the switch gates take their supply from an
        RC filter of 200 kOhm and 8 pF (100 kHz). Shorted dummy switches on
-       the opposite input were tried first and failed at slow (see the
-       design failures).
+       the opposite input were tried first and failed at slow, as
+       "thule-null design failures" records.
      - Rows ``supply_gain_code_pos`` and ``supply_gain_code_neg``
        (magnitude 40) and ``supply_gain_code63_pos`` and
        ``supply_gain_code63_neg`` (magnitude 63), each at most -40 dB at
