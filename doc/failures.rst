@@ -448,3 +448,9 @@ bench on the working tree.
      - 200 kOhm and 8 pF, the same 100 kHz corner with half the dip. The
        drop is 47.5 mV at slow, and the supply gain at most -60.6 dB at
        every corner.
+   * - noise_code bench
+     - The first run printed the 500 kHz figure but no figure at 10 kHz,
+       40 kHz or over the band.
+     - Each noise analysis opens new plots, and the plot names that the
+       deck used to reach earlier results were wrong.
+     - Each figure is echoed as soon as its analysis ends.
