@@ -559,7 +559,8 @@ about 20 kHz the filter removes most of the bias chain's noise, and at
 500 kHz the DAC's own units and the OTA's input pair lead. Below the corner
 the resistor's own noise reaches the units, so the noise at 10 kHz rises
 with the code, and the figure integrated over the widest channel is the one
-to compare. The supply gain at 1 MHz at the nulling codes is given in section 5,
+to compare. The noise run lists a thermal term for the body of each of the
+ten segments (run S6), so ngspice does count the filter's own noise. The supply gain at 1 MHz at the nulling codes is given in section 5,
 -62.5 dB at worst at magnitude 40 and -60.6 dB at magnitude 63, against
 -41.5 and -38.7 dB before the repair.
 
