@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 
 CELLS    := tia_ota tia_cmfb tia_dac tia_comparator tia_bias
-PROBED   := tia_bias
+PROBED   := tia_bias tia_dac
 NETLISTS := $(CELLS:%=build/xschem/%.spice) $(PROBED:%=build/xschem/%_schematic.spice)
 
 .PHONY: all netlist cosim cal test clean
@@ -108,7 +108,7 @@ clean:
 # ----------------------------------------------------------------------------
 
 CROSSED_CORNERS := X1 X2 X3 X4
-CROSSED_BENCHES := dac bias cmp headroom ac stab noise psrr cm_startup noise_code psrr_code
+CROSSED_BENCHES := dac dac_probe bias cmp headroom ac stab noise psrr cm_startup noise_code psrr_code
 
 .PHONY: crossed
 

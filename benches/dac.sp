@@ -1,12 +1,12 @@
-tia_dac block bench: bit currents, DNL, headroom, switch drop, settling
+tia_dac block bench: bit currents, DNL, full scale, settling, done step
 * ============================================================================
-* dac.sp                  tia_dac with tia_bias, inputs held at 0.88 V
+* dac.sp                  tia_dac with tia_bias, read at the pins
 * ============================================================================
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/tia_bias.spice
 .include ../build/xschem/tia_dac.spice
-.param vdd=1.8
+.param vdd=1.8 vin=0.88
 
 * ----------------------------------------------------------------------------
 * Supply, reference and held inputs
@@ -14,8 +14,8 @@ tia_dac block bench: bit currents, DNL, headroom, switch drop, settling
 
 vdd   vdd  0  {vdd}
 iref  0  ibias  10u
-vinp  inp  0  0.88
-vinm  inm  0  0.88
+vinp  inp  0  {vin}
+vinm  inm  0  {vin}
 
 * ----------------------------------------------------------------------------
 * Enable and code, each through 50 ohm with 1 ns edges
@@ -58,33 +58,15 @@ xld_cmfb  ib_cmfb  ib_cmfb  0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=4
 
 .control
 set num_threads=1
-set vds = "[vds]"
-set vdsat = "[vdsat]"
-set id = "[id]"
-set nmos = "msky130_fd_pr__nfet_01v8_lvt"
-
 save i(vinp) i(vinm) i(vdd) v(en) v(ib_dac)
-foreach dev xmra xmcr xms0a xms1a xms2a xms3a xms4a xms5a xmc0 xmc1 xmc2 xmc3 xmc4 xmc5
-  save @m.xdac.{$dev}.$nmos$vds @m.xdac.{$dev}.$nmos$vdsat
-end
-foreach k 0 1 2 3 4 5
-  save @m.xdac.xmsp{$k}.$nmos$vds @m.xdac.xmsm{$k}.$nmos$vds @m.xdac.xmsd{$k}.$nmos$id
-end
 
 * Gear: trapezoidal ringing on the held-input currents reads as a current
 * error of several percent.
 option method=gear
 tran 1n 20.6u 0 10n
 
-* Currents sunk from each input and through the dump switches. The dump is
-* summed over its switches so that leakage of the decoding gates stays out.
 let i_inp  = -i(vinp)
 let i_inm  = -i(vinm)
-let i_dump = 0
-foreach k 0 1 2 3 4 5
-  let i_dump = i_dump + @m.xdac.xmsd{$k}.$nmos$id
-end
-let i_all  = i_inp + i_inm + i_dump
 let i_sup  = -i(vdd)
 let failed = 0
 
@@ -138,66 +120,6 @@ foreach bit $&m_bit0 $&m_bit1 $&m_bit2 $&m_bit3 $&m_bit4 $&m_bit5
 end
 
 * ----------------------------------------------------------------------------
-* Total sunk current (inputs and dump) against code
-* ----------------------------------------------------------------------------
-
-let total_min = 1e30
-let total_max = -1e30
-foreach start 7.3e-6 8.3e-6 9.3e-6 10.3e-6 11.3e-6 12.3e-6 13.3e-6 14.3e-6 15.3e-6 17.8e-6
-  let stop = $start + 0.2e-6
-  let m_total = 1e30
-  meas tran m_total avg i_all from=$start to=$&stop
-  if m_total > 1e29
-    let failed = failed + 1
-  else
-    if m_total < total_min
-      let total_min = m_total
-    end
-    if m_total > total_max
-      let total_max = m_total
-    end
-  end
-end
-
-* ----------------------------------------------------------------------------
-* Headroom of sinks and cascodes at full scale, switch drop at both signs
-* ----------------------------------------------------------------------------
-
-* For a stacked sink the top segment is probed: the stack saturates with it.
-let headroom = 1e30
-foreach dev xmra xmcr xms0a xms1a xms2a xms3a xms4a xms5a xmc0 xmc1 xmc2 xmc3 xmc4 xmc5
-  let margin = @m.xdac.{$dev}.$nmos$vds - @m.xdac.{$dev}.$nmos$vdsat
-  let m_margin = 1e30
-  meas tran m_margin find margin at=13.4u
-  if m_margin > 1e29
-    let failed = failed + 1
-  else
-    if m_margin < headroom
-      let headroom = m_margin
-    end
-  end
-end
-
-let switch_vds = 0
-foreach k 0 1 2 3 4 5
-  let drop_inp = abs(@m.xdac.xmsp{$k}.$nmos$vds)
-  let drop_inm = abs(@m.xdac.xmsm{$k}.$nmos$vds)
-  let m_drop_inp = 1e30
-  let m_drop_inm = 1e30
-  meas tran m_drop_inp find drop_inp at=13.4u
-  meas tran m_drop_inm find drop_inm at=14.4u
-  foreach value $&m_drop_inp $&m_drop_inm
-    if $value > 1e29
-      let failed = failed + 1
-    else
-      if $value > switch_vds
-        let switch_vds = $value
-      end
-    end
-  end
-end
-
-* ----------------------------------------------------------------------------
 * Gate-line settling: bit 5 over the 0.1 us before en + 5 us
 * ----------------------------------------------------------------------------
 
@@ -238,24 +160,21 @@ end
 if failed > 0
   echo "error: $&failed measures found no point"
 else
-  let dac_lsb_na           = lsb * 1e9
-  let dac_bit0_na          = m_bit0 * 1e9
-  let dac_bit1_na          = m_bit1 * 1e9
-  let dac_bit2_na          = m_bit2 * 1e9
-  let dac_bit3_na          = m_bit3 * 1e9
-  let dac_bit4_na          = m_bit4 * 1e9
-  let dac_bit5_na          = m_bit5 * 1e9
-  let dac_zero_na          = m_zero * 1e9
-  let dac_fs_inp_ua        = m_fs_inp * 1e6
-  let dac_fs_inm_ua        = m_fs_inm * 1e6
-  let dac_dnl_lsb          = dnl
-  let dac_total_change_na  = (total_max - total_min) * 1e9
-  let dac_sink_headroom_mv = headroom * 1e3
-  let dac_switch_vds_mv    = switch_vds * 1e3
-  let dac_settle_error_na  = abs(m_early - m_bit5) * 1e9
-  let dac_ib_pin_mv        = m_pin * 1e3
-  let dac_off_na           = m_off * 1e9
-  let dac_done_step_na     = abs(m_filtered - m_bypassed) * 1e9
+  let dac_lsb_na          = lsb * 1e9
+  let dac_bit0_na         = m_bit0 * 1e9
+  let dac_bit1_na         = m_bit1 * 1e9
+  let dac_bit2_na         = m_bit2 * 1e9
+  let dac_bit3_na         = m_bit3 * 1e9
+  let dac_bit4_na         = m_bit4 * 1e9
+  let dac_bit5_na         = m_bit5 * 1e9
+  let dac_zero_na         = m_zero * 1e9
+  let dac_fs_inp_ua       = m_fs_inp * 1e6
+  let dac_fs_inm_ua       = m_fs_inm * 1e6
+  let dac_dnl_lsb         = dnl
+  let dac_settle_error_na = abs(m_early - m_bit5) * 1e9
+  let dac_ib_pin_mv       = m_pin * 1e3
+  let dac_off_na          = m_off * 1e9
+  let dac_done_step_na    = abs(m_filtered - m_bypassed) * 1e9
   echo "dac_lsb_na = $&dac_lsb_na"
   echo "dac_bit0_na = $&dac_bit0_na"
   echo "dac_bit1_na = $&dac_bit1_na"
@@ -267,9 +186,6 @@ else
   echo "dac_fs_inp_ua = $&dac_fs_inp_ua"
   echo "dac_fs_inm_ua = $&dac_fs_inm_ua"
   echo "dac_dnl_lsb = $&dac_dnl_lsb"
-  echo "dac_total_change_na = $&dac_total_change_na"
-  echo "dac_sink_headroom_mv = $&dac_sink_headroom_mv"
-  echo "dac_switch_vds_mv = $&dac_switch_vds_mv"
   echo "dac_settle_error_na = $&dac_settle_error_na"
   echo "dac_ib_pin_mv = $&dac_ib_pin_mv"
   echo "dac_off_na = $&dac_off_na"

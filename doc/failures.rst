@@ -454,3 +454,63 @@ bench on the working tree.
      - Each noise analysis opens new plots, and the plot names that the
        deck used to reach earlier results were wrong.
      - Each figure is echoed as soon as its analysis ends.
+
+7. Drawn DAC
+============
+
+The failures below were met while the DAC was drawn in three parts (unit
+array, gate-line filter with its bypass, bit slices) and joined into one
+script. Each part was checked alone with ``signoff run --only drc,lvs`` of a
+configuration that names only that part, and the joined block with
+``signoff run signoff/tia_dac.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 30 26
+
+   * - Block
+     - Symptom
+     - Cause
+     - Fix
+   * - tia_dac array
+     - LVS found 310 nfet_01v8 in the layout against 309 nfet_01v8_lvt in
+       the schematic.
+     - Poly painted over ndiff makes Magic's plain nfet. The strips are
+       drawn from paint, so no generator adds the low-threshold implant.
+     - The channels of every strip are painted as nmoslvt after the gate
+       bars.
+   * - tia_dac array
+     - Magic's full rules gave 136 LU.2 errors (n-diffusion more than
+       15 um from a p-tap), at the inner nodes of the strips.
+     - A node between two 15 um gates is more than 15 um from any tap at
+       the strip ends, whatever the ends hold.
+     - A tap column stands in every gap between groups, and the magnitude
+       group is split in two halves of 16 with a tap column between them.
+       Each half's bars are contacted at its outer end.
+   * - tia_dac array
+     - LVS found one nfet_01v8_lvt more in the layout, gate on nsink_f,
+       source and drain on vss.
+     - The 64th cell of the magnitude rows is a dummy strip on the shared
+       nsink_f bars. Its nodes are tied to vss, but its gate is not, so it
+       is not a shorted dummy that LVS drops.
+     - The schematic holds it as MDA, MDB and MDC (0.45/15 um, source and
+       drain on vss), the gate load that it is.
+   * - tia_dac filter
+     - KLayout's m2.5 and Magic's met2.5 and via.5a rules failed at the
+       vias where the bypass sources and drains rise to the m3 lines.
+     - The m1 and m2 around each via1 were the width of the via, with no
+       enclosure on two adjacent edges.
+     - Each rise has an m1 pad and an m2 strip that enclose the via as
+       the rules ask.
+   * - tia_dac slices
+     - Magic's LU.2 failed on the MOS capacitors of the driver rail, drawn
+       as one row of 24 um fingers.
+     - The middle of a 24 um finger is more than 15 um from the ring.
+     - Two devices of four 12/10 um fingers with a tap line between them.
+   * - dac_bypass_stuck fault
+     - With the bypass NMOS's gate moved to done in the layout script, LVS
+       found the gate on a net of its own.
+     - The done track runs at the height of the PMOS gate's via, and the
+       NMOS generator puts its gate via 15 nm lower, so the two tracks never
+       met.
+     - The patch extends the done track over the NMOS gate's via.

@@ -82,6 +82,7 @@ proc mim {name x y size {flip 0}} {
 # ----------------------------------------------------------------------------
 
 # Tracks are collected as points and drawn last, each spanning its points.
+# Drawing clears them, so each part of a block can draw its own.
 proc point {net y x} {
     global track
     lappend track([list $net [format %.3f $y]]) $x
@@ -156,6 +157,7 @@ proc draw_tracks {} {
         rect metal2 [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.2}] \
                     [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.2}]
     }
+    array unset track
 }
 
 # Tap ring on a centre line, with li and m1 continuous all round
