@@ -20,6 +20,10 @@ save v(outp) v(outm) v(done) v(code6) v(code5) v(code4) v(code3) v(code2) v(code
 * Every clock and code edge is a breakpoint, so the step cap only sets the
 * spacing between edges. A cap of 2 ns gave the same figures at 1.7 times the
 * run time.
+* KLU runs this circuit about a quarter faster than the default sparse
+* solver, with the same figures. Noise decks keep the default (KLU breaks
+* .noise).
+option klu
 tran 0.5n $&t_stop_cs 0 10n
 
 let vhalf = vdd_cs / 2

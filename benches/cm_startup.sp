@@ -65,7 +65,9 @@ cloadm outm 0 2p
 set num_threads=1
 save v(outp) v(outm) v(en)
 
-tran 1n 10u
+* KLU, as in the calibration deck
+option klu
+tran 1n 10u 0 10n
 
 let cm_error = abs((v(outp) + v(outm)) / 2 - 0.9)
 let half = vecmax(v(en)) / 2

@@ -63,6 +63,8 @@ save i(vinp) i(vinm) i(vdd) v(en) v(ib_dac)
 * Gear: trapezoidal ringing on the held-input currents reads as a current
 * error of several percent.
 option method=gear
+* KLU, as in the calibration deck
+option klu
 tran 1n 20.6u 0 10n
 
 let i_inp  = -i(vinp)

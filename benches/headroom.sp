@@ -54,6 +54,8 @@ cloadm    outm 0 2p
 set num_threads=1
 save v(outp) v(outm)
 
+* KLU, as in the calibration deck
+option klu
 * The device parameters are read at the last time point, 6 us after enable.
 tran 5n 7u
 

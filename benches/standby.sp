@@ -16,6 +16,8 @@ save v(outp) v(outm) v(done) i(vdd) i(vref)
 
 * en falls 1.5 us after done at the latest, the clock keeps running
 let t_stop = t_off_cs + 7u
+* KLU, as in the calibration deck
+option klu
 tran 0.5n $&t_stop 0 10n
 
 let vhalf = vdd_cs / 2

@@ -57,6 +57,8 @@ save v(outp) v(outm)
 * One period to settle, then four whole periods on a uniform 5 ns grid
 let t_start = period_cs
 let t_stop = 5 * period_cs
+* KLU, as in the calibration deck
+option klu
 tran 5n $&t_stop $&t_start 5n
 linearize v(outp) v(outm)
 let vout = v(outp) - v(outm)

@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -200,14 +201,18 @@ def main():
         print(f"error: {missing} is not set", file=sys.stderr)
         return 2
 
+    # The calibration needs none of the block decks' figures, so it runs
+    # beside them on a second core, which takes a minute off every run.
     try:
-        model = parameters(folder, header, netlist)
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            calibration = pool.submit(run_deck, "cal", folder, header, netlist)
+            model = parameters(folder, header, netlist)
 
-        # ngspice's transient is noiseless, so the model decides without vn.
-        model_sign, model_magnitude = sar.search(model, iin)
-        model_code = int(sar.signed_code(model_sign, model_magnitude)[0])
+            # ngspice's transient is noiseless, so the model decides without vn.
+            model_sign, model_magnitude = sar.search(model, iin)
+            model_code = int(sar.signed_code(model_sign, model_magnitude)[0])
 
-        cal = run_deck("cal", folder, header, netlist)
+            cal = calibration.result()
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
