@@ -65,6 +65,28 @@ proc res {name type x y l} {
     set dev($name,top) [expr {$y + $l + 3.08}]
 }
 
+# The res helper stands a body upright and knows only the wider bodies'
+# offsets. These 0.35 um bodies lie along x, with heads at end1 and end2.
+proc hres {name x y l} {
+    global dev
+    box values ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l $l guard 0
+    select cell $name
+    clockwise 90
+    select clear
+    set dev($name,y) [expr {$y + 0.175}]
+    set dev($name,end1) [expr {$x + 1.08}]
+    set dev($name,end2) [expr {$x + $l + 3.08}]
+}
+
+proc head {name end net} {
+    global dev
+    set x $dev($name,$end)
+    set y $dev($name,y)
+    via via1 $x $y 0.8 0.26
+    point $net $y $x
+}
+
 # The generator puts the bottom-plate contact strip on the right. Flipped
 # caps carry it on the left, which keeps the two sides mirror images.
 proc mim {name x y size {flip 0}} {
@@ -160,15 +182,19 @@ proc draw_tracks {} {
     array unset track
 }
 
-# Tap ring on a centre line, with li and m1 continuous all round
-proc tapring {kind x1 y1 x2 y2} {
+# Tap ring on a centre line, with li all round and m1 on every edge that
+# is not listed in bare (bottom, top, left, right), so that m1 lines can
+# cross a bare edge over its li
+proc tapring {kind x1 y1 x2 y2 {bare {}}} {
     set diff [expr {$kind eq "ptap" ? "psd" : "nsd"}]
     set cont [expr {$kind eq "ptap" ? "psc" : "nsc"}]
-    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2 \
-                            $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
-        foreach {layer half end} [list $diff 0.25 0.25  li 0.165 0.165 \
-                                       metal1 0.165 0.165  $cont 0.085 -0.3 \
-                                       mcon 0.085 -0.3] {
+    set ends [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2]
+    foreach edge {bottom top left right} {a b c d} $ends {
+        set layers [list $diff 0.25 0.25  li 0.165 0.165  $cont 0.085 -0.3]
+        if {$edge ni $bare} {
+            lappend layers metal1 0.165 0.165  mcon 0.085 -0.3
+        }
+        foreach {layer half end} $layers {
             if {$b == $d} {
                 rect $layer [expr {$a - $end}] [expr {$b - $half}] \
                             [expr {$c + $end}] [expr {$d + $half}]

@@ -8,28 +8,6 @@ source layout/helpers.tcl
 # Local helpers
 # ----------------------------------------------------------------------------
 
-# The shared res stands a body upright and knows only the wider bodies'
-# offsets. These 0.35 um bodies lie along x, with heads at end1 and end2.
-proc hres {name x y l} {
-    global dev
-    box values ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l $l guard 0
-    select cell $name
-    clockwise 90
-    select clear
-    set dev($name,y) [expr {$y + 0.175}]
-    set dev($name,end1) [expr {$x + 1.08}]
-    set dev($name,end2) [expr {$x + $l + 3.08}]
-}
-
-proc head {name end net} {
-    global dev
-    set x $dev($name,$end)
-    set y $dev($name,y)
-    via via1 $x $y 0.8 0.26
-    point $net $y $x
-}
-
 # Dummy with gate, drain and source shorted in m1, then taken to vss
 proc dummy {name x y w l yvss} {
     mos $name nfet_01v8_lvt $x $y $w $l 1

@@ -524,48 +524,15 @@ proc slice_line {x y1 y2} {
     rect metal1 [expr {$x - 0.145}] $y1 [expr {$x + 0.145}] $y2
 }
 
-# Tap ring as drawn by tapring, but with no m1 on the edges listed in bare,
-# so that gate lines in m1 can cross them over the li
-proc slice_ring {kind x1 y1 x2 y2 bare} {
-    set diff [expr {$kind eq "ptap" ? "psd" : "nsd"}]
-    set cont [expr {$kind eq "ptap" ? "psc" : "nsc"}]
-    set ends [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2]
-    foreach edge {bottom top left right} {a b c d} $ends {
-        set layers [list $diff 0.25 0.25  li 0.165 0.165  $cont 0.085 -0.3]
-        if {$edge ni $bare} {
-            lappend layers metal1 0.165 0.165  mcon 0.085 -0.3
-        }
-        foreach {layer half end} $layers {
-            if {$b == $d} {
-                rect $layer [expr {$a - $end}] [expr {$b - $half}] \
-                            [expr {$c + $end}] [expr {$d + $half}]
-            } else {
-                rect $layer [expr {$a - $half}] [expr {$b - $end}] \
-                            [expr {$c + $half}] [expr {$d + $end}]
-            }
-        }
-    }
-}
-
-# 0.35 um poly body lying along x, heads at end1 and end2
-proc slice_hres {name x y l} {
-    global dev
-    box values ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l $l guard 0
-    select cell $name
-    clockwise 90
-    select clear
-    set dev($name,y) [expr {$y + 0.175}]
-    set dev($name,end1) [expr {$x + 1.08}]
-    set dev($name,end2) [expr {$x + $l + 3.08}]
-}
-
-proc slice_head {name end net} {
-    global dev
-    set x $dev($name,$end)
-    set y $dev($name,y)
-    via via1 $x $y 0.8 0.26
-    point $net $y $x
+# A row's n-well with its ring, bare at the bottom for the gate lines, and
+# the row's p-tap ring
+proc slice_wells {y ya nringl nringr ringl ringr height} {
+    tapring ntap $nringl [expr {$y + 4.3}] $nringr [expr {$y + 9.2}] bottom
+    rect nwell [expr {$nringl - 0.43}] [expr {$y + 3.87}] \
+               [expr {$nringr + 0.43}] [expr {$y + 9.63}]
+    via via1 $nringl $ya
+    point vdd $ya $nringl
+    tapring ptap $ringl $y $ringr [expr {$y + $height}]
 }
 
 # ============================================================================
@@ -735,12 +702,7 @@ proc dac_slices {x0 y0} {
         dict lappend trunks code6   [expr {$y + $ycode6}]
 
         # Wells and rings
-        slice_ring ntap $nringl [expr {$y + 4.3}] $nringr [expr {$y + 9.2}] bottom
-        rect nwell [expr {$nringl - 0.43}] [expr {$y + 3.87}] \
-                   [expr {$nringr + 0.43}] [expr {$y + 9.63}]
-        via via1 $nringl $ya
-        point vdd $ya $nringl
-        tapring ptap $ringl $y $ringr [expr {$y + $row}]
+        slice_wells $y $ya $nringl $nringr $ringl $ringr $row
     }
 
     # ------------------------------------------------------------------------
@@ -774,9 +736,9 @@ proc dac_slices {x0 y0} {
     slice_ground [lindex $dev(s_moff2,source) 0] [expr {$y + $yunit}] 1 $y
     dict lappend trunks ib [expr {$y + $ylow}]
 
-    slice_hres s_r1 $xsw [expr {$y + 8.0 - 0.175}] 11
-    slice_head s_r1 end1 ib
-    slice_head s_r1 end2 nsink
+    hres s_r1 $xsw [expr {$y + 8.0 - 0.175}] 11
+    head s_r1 end1 ib
+    head s_r1 end2 nsink
     trunk nsink $dev(s_r1,end2) [list [expr {$y + $yunit}] [expr {$y + 8.0}]]
     dict lappend trunks ib [expr {$y + 8.0}]
 
@@ -812,12 +774,7 @@ proc dac_slices {x0 y0} {
     dict lappend trunks sign_n [expr {$y + $ysign}]
     dict lappend trunks code6  [expr {$y + $ycode6}]
 
-    slice_ring ntap $nringl [expr {$y + 4.3}] $nringr [expr {$y + 9.2}] bottom
-    rect nwell [expr {$nringl - 0.43}] [expr {$y + 3.87}] \
-               [expr {$nringr + 0.43}] [expr {$y + 9.63}]
-    via via1 $nringl $ya
-    point vdd $ya $nringl
-    tapring ptap $ringl $y $ringr [expr {$y + $row}]
+    slice_wells $y $ya $nringl $nringr $ringl $ringr $row
 
     # ------------------------------------------------------------------------
     # Rail filter: RD1 in five series bodies, then the MOS capacitors
@@ -825,15 +782,15 @@ proc dac_slices {x0 y0} {
 
     set y $band
     for {set k 0} {$k < 5} {incr k} {
-        slice_hres s_rd1_$k [expr {$x0 + 2.0}] [expr {$y + 1.5 + 2.0 * $k - 0.175}] 43
+        hres s_rd1_$k [expr {$x0 + 2.0}] [expr {$y + 1.5 + 2.0 * $k - 0.175}] 43
     }
     foreach {first end} {0 end2  1 end1  2 end2  3 end1} {
         set x $dev(s_rd1_$first,$end)
         rect metal1 [expr {$x - 0.15}] [expr {$dev(s_rd1_$first,y) - 0.125}] \
                     [expr {$x + 0.15}] [expr {$dev(s_rd1_$first,y) + 2.125}]
     }
-    slice_head s_rd1_0 end1 vdd
-    slice_head s_rd1_4 end2 vdd_drv
+    head s_rd1_0 end1 vdd
+    head s_rd1_4 end2 vdd_drv
     set yvdd $dev(s_rd1_0,y)
     point vdd $yvdd $stub
     point vdd $yvdd $edge
