@@ -720,3 +720,64 @@ magnitude.
 The switch drop is largest at the slow crossings, where the ON switches sit
 in weak inversion and the bench reads the drop 0.9 us after a full-scale code
 step, while the driver rail still recovers from charging the switch gates.
+
+7. With the DAC drawn
+=====================
+
+Run C8, ``make crossed`` of 2026-12-21 on commit 28907d8, ran the benches of
+section 6 with the extracted DAC, the dac bench now reading only the pins and
+the new dac_probe bench placing the DAC's schematic copy for the sink headroom
+and the switch drop, with the inputs at 0.88 and 0.90 V. Its 48 runs took
+1332 s in all on this host beside other runs. The noise and psrr runs at X1
+were repeated alone after their first attempt found no GDS, because a layout
+rebuild in the same tree had removed it while they ran. Every row was met at
+every crossing. The figures of the DAC are given in the table below, the noise
+as the worse sign and the supply gain as the worse sign at each magnitude.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure (run C8)
+     - X1
+     - X2
+     - X3
+     - X4
+   * - Noise at 500 kHz, magnitude 40 (pA/rtHz)
+     - 1.81
+     - 2.48
+     - 1.97
+     - 2.28
+   * - Supply gain at 1 MHz, magnitude 40 (dB)
+     - -62.2
+     - -63.9
+     - -63.0
+     - -59.1
+   * - Supply gain at 1 MHz, magnitude 63 (dB)
+     - -58.4
+     - -58.0
+     - -60.9
+     - -53.9
+   * - DAC switch drop, inputs at 0.88 and 0.90 V (mV)
+     - 44.4
+     - 4.1
+     - 41.9
+     - 0.7
+   * - DAC sink and cascode vds - vdsat (mV)
+     - 101.8
+     - 74.0
+     - 74.3
+     - 105.4
+   * - DAC current step when done rises (nA)
+     - 1.45
+     - 1.83
+     - 1.42
+     - 2.50
+   * - DAC bit-5 error 5 us after enable (nA)
+     - 0.31
+     - 0.87
+     - 0.27
+     - 1.65
+
+The supply gain at magnitude 63 is worst at X4, 2.8 dB above the -56.8 dB
+of the plain fast corner and 13.9 dB inside its row.

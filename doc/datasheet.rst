@@ -47,8 +47,8 @@ The blocks are connected as shown below.
    ibias o--> tia_bias (cascode mirror tree) --> every bias current, gated by en
 
 The blocks and their views are given in the table below. The core
-(tia_core), the comparator and the bias tree are drawn and extracted, and the
-DAC is simulated as a schematic.
+(tia_core), the DAC, the comparator and the bias tree are drawn and
+extracted.
 
 .. list-table::
    :header-rows: 1
@@ -71,10 +71,10 @@ DAC is simulated as a schematic.
      - layout (Magic)
      - OTA, CMFB, two Rf of 20 kOhm (res_high_po) and two Cf (MIM)
    * - tia_dac
-     - schematic
+     - layout (Magic)
      - Sign and magnitude current-steering DAC, 0.25 uA an LSB, cascoded
        NMOS sinks switched to inp, inm or the dump. The units' gate line is
-       filtered by 2.8 MOhm once done rises, and the switch drivers take a
+       filtered by 3.3 MOhm once done rises, and the switch drivers take a
        rail filtered at 100 kHz
    * - tia_comparator
      - layout (Magic)
@@ -219,12 +219,10 @@ against passives are recorded in "thule-null crossed corners".
 
 The table below gives every row of the specification with its limit, its
 worst figure and the corner of that figure. The source column gives the
-netlist as signoff prints it. In every whole-circuit run the core, the
-comparator, the bias tree and the logic's output buffers are their layouts
-extracted for capacitance and the DAC is its schematic, as the specification
-keeps it, so signoff prints such a figure "on the schematic" and names tia_dac
-as the only block without an extracted layout. "Layout" is a drawn block alone
-in its own configuration. Calibration rows give the worst of the test
+netlist as signoff prints it. In every whole-circuit run the four analog
+blocks (core, DAC, comparator, bias tree) and the logic's output buffers are
+their layouts extracted for capacitance, which signoff prints as
+"configured". "Layout" is a drawn block alone in its own configuration. Calibration rows give the worst of the test
 currents -10, 0 and +10 uA, and at tt also -3 and +5 uA.
 
 .. list-table::
@@ -241,128 +239,134 @@ currents -10, 0 and +10 uA, and at tt also -3 and +5 uA.
      - within +/-25 mV
      - -4.95 mV
      - tt, -3 uA
-     - schematic (DAC)
-     - S6
+     - configured
+     - S7
    * - Output offset before trim (reported)
      - none
      - 219.1 mV
      - slow
-     - schematic (DAC)
-     - S6
+     - configured
+     - S7
    * - Calibration done, from enable
      - at most 20 us
      - 16.0 us
      - every corner
-     - schematic (DAC)
-     - S6
+     - configured
+     - S7
    * - Power after calibration, 1.8 V, 27 C
      - at most 3 mW
      - 1.16 mW
      - tt
-     - schematic (DAC)
-     - S6
+     - configured
+     - S7
    * - Transimpedance, 10 kHz to 1.3 MHz, lowest
      - at least 84 dBOhm
      - 84.82 dBOhm
      - fast
-     - schematic (DAC)
-     - S6
+     - configured
+     - S7
    * - Transimpedance, 10 kHz to 1.3 MHz, highest
      - at most 88 dBOhm
      - 86.81 dBOhm
      - slow
-     - schematic (DAC)
-     - S6
+     - configured
+     - S7
    * - Input noise at 500 kHz, DAC at mid-code
      - at most 3 pA/rtHz
      - 2.28 pA/rtHz
      - fast
-     - schematic (DAC)
-     - S6
+     - configured
+     - S7
    * - Phase margin, worse of both loops
      - at least 50 deg
      - 65.4 deg
      - fast
-     - schematic (DAC)
-     - S6
+     - configured
+     - S7
    * - Supply gain at 1 MHz
      - at most -30 dB
-     - -75.8 dB
+     - -73.3 dB
      - slow
-     - schematic (DAC)
-     - S6
+     - configured
+     - S7
    * - Supply gain at 1 MHz, 20 mismatch samples
      - at most -30 dB
-     - -58.6 dB
+     - -58.9 dB
      - tt
-     - schematic (DAC)
-     - S6
+     - configured
+     - S7
    * - Supply gain at 1 MHz (stretch)
      - at most -40 dB
-     - -75.8 dB
+     - -73.3 dB
      - slow
-     - schematic (DAC)
-     - S6
+     - configured
+     - S7
    * - THD, 1 Vpp at 200 kHz (stretch)
      - at most -50 dB
      - -98.6 dB
      - tt
-     - schematic (DAC)
-     - S6
+     - configured
+     - S7
    * - Model code less transistor code
      - within +/-1 LSB
      - +1 LSB
      - tt, +10 uA
-     - model and schematic (DAC)
-     - S6
+     - model and configured
+     - S7
    * - Logic bench failures
      - 0
      - 0
      - RTL
      - Icarus
-     - S6
+     - S7
    * - Unknown outputs after reset
      - 0
      - 0
      - RTL
      - Icarus
-     - S6
+     - S7
    * - Routing, antenna and DRC violations
      - 0
      - 0
      - routed
      - OpenROAD flow
-     - S6
+     - S7
    * - Setup slack, 5% derate
      - at least 0 ns
      - 116.8 ns
      - slow Liberty
      - routed, extracted RC
-     - S6
+     - S7
    * - Hold slack, 5% derate
      - at least 0 ns
      - 0.107 ns
      - fast Liberty
      - routed, extracted RC
-     - S6
+     - S7
    * - Core transimpedance, lowest
      - at least 84 dBOhm
      - 84.81 dBOhm
      - fast
      - layout
-     - T4
+     - T5
    * - Comparator decision, +1 and -1 mV
      - at most 100 ns
      - 4.29 ns
      - slow, -1 mV
      - layout
-     - K2
+     - K3
    * - Bias output error, 0.4 and 1.1 V
      - within +/-5%
      - +0.60%
      - fast, 0.4 V
      - layout
-     - B2
+     - B3
+   * - DAC full scale, magnitude 63, either sign
+     - 15.0 to 16.5 uA
+     - 15.748 uA
+     - fast, sign 0
+     - layout
+     - D1
 
 The setup and hold rows take in recovery and removal on the synchronized
 reset. Setup slack at the fast corner is 118.6 ns and hold slack at the slow
@@ -389,70 +393,81 @@ review".
      - Source
    * - Standby current into vdd, en low after a calibration
      - at most 1 uA (tt, slow), 5 uA (fast)
-     - 0.62 uA
+     - 0.61 uA
      - fast
-     - schematic (DAC)
+     - configured
    * - Comparator offset, 3 sigma of 20 samples
      - at most 6 mV
      - 3.64 mV
      - tt
-     - schematic (DAC)
+     - configured
    * - OTA input offset, 3 sigma of 20 samples
      - within +/-5 mV
      - 3.19 mV
      - tt
-     - schematic (DAC)
+     - configured
+   * - DAC bit 0, 20 samples
+     - 0.95 to 1.05 LSB
+     - 1.045 LSB
+     - tt
+     - configured
    * - DAC bit 5, 20 samples
      - 30.4 to 33.6 LSB
-     - 30.93 LSB
+     - 33.19 LSB
      - tt
-     - schematic
+     - configured
    * - DAC step at each major carry, 20 samples
      - 0 to 2 LSB
-     - 0.88 to 1.10 LSB
+     - 0.91 to 1.08 LSB
      - tt
-     - schematic
+     - configured
    * - Output CM within 10 mV of vcm, from either rail
      - at most 4 us
      - 0.49 us
      - fast
-     - schematic (DAC)
+     - configured
    * - Input noise at 500 kHz, magnitude 40 against +10 and -10 uA,
        done high
      - at most 3 pA/rtHz
      - 2.47 pA/rtHz
      - fast
-     - schematic (DAC)
+     - configured
    * - Supply gain at 1 MHz, magnitude 40, either sign
      - at most -40 dB
-     - -62.5 dB
-     - slow
-     - schematic (DAC)
+     - -62.0 dB
+     - tt, sign 0
+     - configured
    * - Supply gain at 1 MHz, magnitude 63, either sign
      - at most -40 dB
-     - -60.6 dB
-     - tt
-     - schematic (DAC)
+     - -56.1 dB
+     - tt, sign 1
+     - configured
    * - Output drift 4 to 5 us after done, against 0.2 to 1.2 us
      - within +/-1 mV
-     - -0.008 mV
+     - -0.006 mV
      - fast, +10 uA
-     - schematic (DAC)
+     - configured
    * - DAC current step when done rises, magnitude 63
      - at most 25 nA
-     - 3.67 nA
+     - 2.43 nA
      - fast
-     - schematic
-   * - DAC switch drop, read 0.9 us after a full-scale step
+     - configured
+   * - DAC switch drop, read 0.9 us after a step from zero to full scale,
+       inputs at 0.88 and 0.90 V
      - at most 50 mV
-     - 47.5 mV
-     - slow
+     - 44.4 mV
+     - slow, 0.90 V
+     - schematic
+   * - DAC sink and cascode vds - vdsat, inputs at 0.88 and 0.90 V
+     - at least 50 mV
+     - 74 mV
+     - fast, 0.88 V
      - schematic
    * - DAC bit-5 error 5 us after enable
      - at most 25 nA
-     - 1.16 nA
+     - 1.71 nA
      - fast
-     - schematic
+     - configured
    * - Smallest vds - vdsat, OTA
      - at least 50 mV
      - 172 mV
@@ -482,15 +497,18 @@ review".
      - exactly 7
      - 7
      - every corner
-     - schematic (DAC)
+     - configured
    * - Shortest comparator clock pulse
      - at least 100 ns
      - 125.3 ns
      - fast
-     - schematic (DAC)
+     - configured
 
-All figures of this table are from run S6. With en low after a calibration
-the standby current is 0.023 uA at tt and 0.017 uA at slow, the reference
+All figures of this table are from run S7. The rows marked schematic read
+device parameters by name and place a schematic copy of the block under
+another name (tia_dac_schematic for the DAC), because the extraction
+renumbers devices. With en low after a calibration the standby current is
+0.024 uA at tt and 0.018 uA at slow, the reference
 of 10 uA flows to vss through its own pin, and the output common mode rests
 at 0.900 to 0.906 V.
 
@@ -506,8 +524,10 @@ tia_dac keep them low.
 The 40 replica units copy ib_dac onto their gate line, and at magnitude 40
 the 63 magnitude units would pass the bias tree's noise to the inputs with a
 gain of 40/41. The magnitude units' gates are therefore fed through a
-res_high_po of 2.8 MOhm (ten segments of 300/0.35 um), whose corner with the
-units' gate capacitance is 7.9 kHz at fast on the schematic. The filter
+res_high_po of 3000/0.35 um, 3.34 MOhm at tt and 2.95 MOhm at fast from the
+kit's model (10 segments in the schematic, 64 bodies of 46.9 um in the
+layout), whose corner with the units' gate capacitance is 7.9 kHz at fast on
+the schematic. The filter
 cannot settle in the 16 clocks before the sign decision, so a transmission
 gate (pfet_01v8_lvt and nfet_01v8_lvt of 1/0.35 um) shorts it until done
 rises. The PMOS carries the line at slow, where it sits near 0.96 V and an
@@ -521,8 +541,9 @@ that drive the switch gates therefore take their supply through 200 kOhm with
 8 pF of MOS capacitance (100 kHz), which draws only leakage in steady state.
 
 The input noise against the nulled leakage at tt, sign 1, is given in the
-table below, each cell before the repair (run R1) and after it (run R2). The
-mixer carries the leakage that the code nulls, and its 5 kOhm are noiseless.
+table below, each cell before the repair (run R1, DAC schematic) and after
+it on the drawn DAC (run R3). The mixer carries the leakage that the code
+nulls, and its 5 kOhm are noiseless.
 
 .. list-table::
    :header-rows: 1
@@ -539,47 +560,50 @@ mixer carries the leakage that the code nulls, and its 5 kOhm are noiseless.
      - 1.95 / 1.95
      - 2.24 / 2.24
    * - 20 (5 uA)
-     - 4.45 / 4.88
-     - 3.12 / 2.72
+     - 4.45 / 4.79
+     - 3.12 / 2.69
      - 2.40 / 2.04
      - 2.71 / 2.36
    * - 40 (10 uA)
-     - 6.28 / 7.45
-     - 4.46 / 3.25
+     - 6.28 / 7.20
+     - 4.46 / 3.17
      - 3.32 / 2.14
-     - 3.67 / 2.55
+     - 3.67 / 2.53
    * - 63 (15.75 uA)
-     - 8.82 / 10.84
-     - 6.30 / 4.07
-     - 4.59 / 2.27
-     - 5.02 / 2.81
+     - 8.82 / 10.42
+     - 6.30 / 3.91
+     - 4.59 / 2.26
+     - 5.02 / 2.78
 
 Noise densities are in pA/rtHz and the integrated noise in nA rms. Above
 about 20 kHz the filter removes most of the bias chain's noise, and at
 500 kHz the DAC's own units and the OTA's input pair lead. Below the corner
 the resistor's own noise reaches the units, so the noise at 10 kHz rises
 with the code, and the figure integrated over the widest channel is the one
-to compare. The noise run lists a thermal term for the body of each of the
-ten segments (run S6), so ngspice does count the filter's own noise. The supply gain at 1 MHz at the nulling codes is given in section 5,
--62.5 dB at worst at magnitude 40 and -60.6 dB at magnitude 63, against
--41.5 and -38.7 dB before the repair.
+to compare. The noise run of the extracted DAC lists a thermal term for each
+of the filter's 64 drawn bodies (run S7), so ngspice does count the filter's
+own noise. The supply gain at 1 MHz at the nulling codes is given in section
+5, -62.0 dB at worst at magnitude 40 and -56.1 dB at magnitude 63 on the
+extracted DAC (run S7), against -41.5 and -38.7 dB before the repair. The
+drawn DAC reads about 4 dB worse at magnitude 63 than its schematic did
+(-60.6 dB, run S6).
 
 6. Typical curves
 =================
 
-The transimpedance at the three corners is shown below (run P3). The grey band
+The transimpedance at the three corners is shown below (run P4). The grey band
 is the 86 +/- 2 dBOhm window, and the vertical lines mark 10 kHz and 1.3 MHz.
 
 .. image:: plots/transimpedance.png
 
 The input-referred current noise at tt with the mixer's 5 kOhm noiseless is
-shown below (run P3). It comes from the model bench's noise run, and flicker
+shown below (run P4). It comes from the model bench's noise run, and flicker
 noise of the input pair sets its rise below 20 kHz.
 
 .. image:: plots/input_noise.png
 
 The loop gain of the differential and common-mode loops at tt, taken with
-Tian's probes at the OTA outputs, is shown below (run P3).
+Tian's probes at the OTA outputs, is shown below (run P4).
 
 .. image:: plots/loop_gain.png
 
@@ -618,10 +642,10 @@ high phase and the clock gate in the comparator makes no short pulse. Note
 that dropping en while clk and cmp_en are both high clears cmp_en at once and
 cuts that comparator pulse short. The search restarts in any case.
 
-The calibration at tt with +10 uA is shown below (run P3). Enable rises at
+The calibration at tt with +10 uA is shown below (run P4). Enable rises at
 1 us and reset is released at 1.53 us. The output starts at 199 mV, the sign is
 taken at 6.5 us, and done rises at 17.0 us (16.0 us from enable) on sign 1
-and magnitude 39 with 4.89 mV left.
+and magnitude 39 with 4.88 mV left.
 
 .. image:: plots/calibration.png
 
@@ -652,7 +676,7 @@ loop core (``benches/ota_mm.sp``) and Vos,cmp from the comparator's bisection
 (``benches/cmp.sp``). The output noise is taken at 500 kHz, and its noise
 bandwidth is the integral of the whole spectrum up to 1 GHz over that density
 squared. The parameters at tt without mismatch are given in the table below
-(run S6).
+(run S7).
 
 .. list-table::
    :header-rows: 1
@@ -665,7 +689,7 @@ squared. The parameters at tt without mismatch are given in the table below
      - 19943 Ohm
      - model_amp
    * - I0 to I5
-     - 250.18, 500.34, 1000.7, 2001.3, 4002.7, 8005.3 nA
+     - 250.18, 500.35, 1000.7, 2001.3, 4002.7, 8005.3 nA
      - dac_mm
    * - Vos,ota
      - 0.00 mV
@@ -677,17 +701,17 @@ squared. The parameters at tt without mismatch are given in the table below
      - 38.78 nV/rtHz
      - model_amp
    * - Noise bandwidth at the comparator
-     - 27.22 MHz
+     - 27.34 MHz
      - model_amp
    * - rms of vn
-     - 202 uV
+     - 203 uV
      - model_amp
 
 8.3 Agreement with the transistors
 ----------------------------------
 
 At tt without mismatch the model's search and the whole-circuit calibration
-give the codes below (run S6). The model decides without vn here, because the
+give the codes below (run S7). The model decides without vn here, because the
 transistor transient is noiseless.
 
 .. list-table::
@@ -735,7 +759,7 @@ a leakage current uniform over -10 to +10 uA, its OTA and comparator offsets
 from normal distributions fitted to 20 mismatch samples of the block benches,
 and its six bit currents from their joint normal distribution, so that a
 shared bias error moves every bit together. Each decision draws its own vn.
-The results are given in the table below (run P3).
+The results are given in the table below (run P4).
 
 .. list-table::
    :header-rows: 1
@@ -746,9 +770,9 @@ The results are given in the table below (run P3).
    * - Parts within 25 mV after trim
      - 100% of 10^4
    * - Largest residual
-     - 9.40 mV
+     - 9.29 mV
    * - 99th percentile of the residual magnitude
-     - 6.83 mV
+     - 6.82 mV
    * - Largest magnitude used
      - 43
    * - sigma of Vos,ota (input) and Vos,cmp, 20 samples
@@ -758,10 +782,10 @@ The results are given in the table below (run P3).
    * - The same at the fast corner, from the noise row (2.28 pA/rtHz)
      - 9.15 nA rms
    * - The same at tt with the code at magnitude 40 (2.14 pA/rtHz)
-     - 8.60 nA rms
+     - 8.59 nA rms
    * - From the noise integrated over 10 kHz to 1.28 MHz, tt, mid-code and
        magnitude 40
-     - 7.93 and 9.04 nA rms
+     - 7.93 and 8.99 nA rms
 
 The sensitivity takes the density at 500 kHz as flat across the channel, or
 the noise integrated over the channel where that is said, and 11 dB as the SNR that the reader needs for FM0 with ASK (Design and
@@ -771,7 +795,7 @@ clocked comparator sees is an estimate from .noise, and the comparator's own
 noise is left out.
 
 The residual after trim and the final code across the whole DAC range, without
-mismatch or noise, are shown below (run P3). The residual is a sawtooth of one
+mismatch or noise, are shown below (run P4). The residual is a sawtooth of one
 LSB (5 mV) that keeps the sign's polarity, and leaves the range past the full
 scale of 15.76 uA.
 
@@ -782,7 +806,7 @@ scale of 15.76 uA.
 
 ``make cal-mismatch`` runs the whole-circuit calibration at tt and +10 uA on 8
 mismatch samples and sets the model's forecast at the same current beside it
-(run M3). It is kept out of CI.
+(run M4, drawn DAC). It is kept out of CI.
 
 .. list-table::
    :header-rows: 1
@@ -792,22 +816,21 @@ mismatch samples and sets the model's forecast at the same current beside it
      - Transistors, 8 samples
      - Model, 10^4 parts
    * - Mean residual
-     - 2.25 mV
-     - 2.23 mV
+     - 2.87 mV
+     - 2.24 mV
    * - sigma of the residual
-     - 2.12 mV
+     - 1.28 mV
      - 1.94 mV
    * - Largest residual
-     - 6.00 mV
-     - 9.20 mV
+     - 4.73 mV
+     - 9.03 mV
    * - Final codes
-     - +38 to +44
+     - +38 to +43
      - +37 to +43 (1st to 99th percentile)
 
-Seven samples end inside the model's 1st to 99th percentile of codes, and one
-ends on +44, one code above it, with 2.71 mV left. The samples are other draws
-than those of run M2 (codes +39 to +42, sigma 1.37 mV), most likely because
-the DAC now holds more devices that draw mismatch from the same seeds. Eight
+Every sample ends inside the model's 1st to 99th percentile of codes. The
+drawn DAC's units draw their mismatch as separate extracted devices, so the
+samples are other draws than those of the schematic runs before it. Eight
 samples can neither confirm nor rule out a difference between the two sigmas.
 
 9. Calibration logic
@@ -820,13 +843,13 @@ and final codes that ``make cases`` writes to ``tests/cases/logic_cases.txt``.
 Its comparator resolves only on a rising clk while cmp_en is high, drives cmp
 5 ns later and starts unknown. The 258 test currents sit a third of an LSB
 either side of every code boundary and past both full-scale ends, and the
-cases cycle through the orders of en and rst_n. Run S6, on the case file
+cases cycle through the orders of en and rst_n. Run S7, on the case file
 written from the parameters of run P2, which carry the extracted comparator's
 offset of -0.137 mV, gave 309 calibrations and 0 failures.
 
 The reset test (``tb/thule_null_cal_reset_tb.sv``, bench ``reset``) starts in
 Icarus from unknown state, releases reset in both orders of en and rst_n and
-runs a whole calibration each time. Run S6 found no unknown output, no unknown
+runs a whole calibration each time. Run S7 found no unknown output, no unknown
 state register after the first clock edge and done at 60 clocks.
 
 The stock OpenROAD flow (``flow/run.sh``) takes the state machine through
@@ -854,6 +877,42 @@ the clock gate and SR latch beside. The bias tree has its reference and copy
 in one NMOS row with a dummy at each end, and its PMOS output copies
 interdigitated with the diodes M3 and M4 that they mirror, in one n-well.
 
+The DAC (tia_dac) is placed from left to right as the gate-line filter with
+its bypass, the unit array and the bit slices. The array holds the 63
+magnitude units and the 40 replica units, each a strip of three 0.45/15 um
+nfet_01v8_lvt in series on one diffusion, drawn from paint in two rows about
+a shared vss line with its substrate taps. A row holds a shorted dummy strip,
+ten replica units, two halves of 16 magnitude cells, ten replica units and a
+dummy strip, with a tap column in every gap between groups, because the node
+between two 15 um gates lies more than 15 um from any tap at the strip ends.
+The gates of each group are continuous poly bars, contacted at the group's
+outer end and strapped in m2 to the nsink or nsink_f line in m3 over the
+centre of the array, so the filtered line runs over the array only. The drain
+of each cell rises to the track of its bit above or below its row, and the
+tracks of both rows meet on m3 trunks beside the array.
+
+The bit of each magnitude cell is given in the map below (R replica, S
+shorted dummy strip, D dummy on nsink_f). Bits 2 to 5 follow the ruler
+sequence, so each is mirrored about the centre in both rows and bit 5 spans
+the whole array. Bit 1 takes the two cells that face each other through the
+centre, and bit 0 and the dummy the other two, so every bit's centroid lies
+at the centre of the array within half a cell.
+
+.. code-block:: text
+
+   row 1   S RRRRRRRRRR 545354525453545D 1545354525453545 RRRRRRRRRR S
+   row 0   S RRRRRRRRRR 5453545254535451 0545354525453545 RRRRRRRRRR S
+
+The filter's 3000 um of 0.35 um res_high_po is drawn as 64 bodies of
+46.9 um in two rows, joined head to head so that both ends face the array,
+with the bypass transmission gate and the done inverter in a column at the
+filtered end. done enters from the far side of the filter. The bit slices
+hold, from the array outwards, the cascodes, the switches, their NOR drivers
+and the sign and enable logic, one row a bit, with the replica cascode and
+the logic below and the driver rail's resistor and MOS capacitors above. inp
+and inm leave the switches on two m3 trunks side by side, which no switch
+gate line crosses.
+
 Each block is signed off in its own configuration, which finds zero DRC errors
 in KLayout's deck and in Magic's full rules, an LVS match, and its locked row
 met on the extracted block at the three corners. The blocks are given in the
@@ -872,20 +931,25 @@ table below.
      - 65 x 219.1 um, 14242 um2
      - 1088 fF
      - 84.81 dBOhm at fast
-     - T4
+     - T5
    * - tia_comparator
      - 1094.4 um2
      - 113.9 fF
      - 4.29 ns at slow
-     - K2
+     - K3
    * - tia_bias
      - 69.4 x 31.6 um, 2194.8 um2
      - 362.1 fF
      - +0.60% at fast
-     - B2
+     - B3
+   * - tia_dac
+     - 179.7 x 116.5 um, 20937 um2
+     - 1320.9 fF
+     - 15.748 uA at fast
+     - D1
 
-The core is shown below, then the comparator and the bias tree (generated by
-``make layout-png``).
+The core is shown below, then the comparator, the bias tree and the DAC
+(generated by ``make layout-png``).
 
 .. image:: tia_core_layout.png
 
@@ -893,18 +957,18 @@ The core is shown below, then the comparator and the bias tree (generated by
 
 .. image:: tia_bias_layout.png
 
+.. image:: tia_dac_layout.png
+
 11. Planted faults
 ==================
 
 The configurations hold five planted faults, each a patch under
-``tests/faults/`` that sign-off applies to a copy. The bias tree and the
-comparator are drawn, so a slip in their schematic alone would fail LVS and
-reach no bench. Each of their two faults therefore patches the same slip into
-the schematic and into the layout script, the copy is rebuilt by ``make
-netlist layout``, LVS passes, and the extracted block carries the slip to its
-row. The DAC is still a schematic, so its fault patches the schematic alone
-and is rebuilt by ``make netlist``. The faults are given in the table below,
-and runs S6 and T4 caught all five.
+``tests/faults/`` that sign-off applies to a copy. Every analog block is
+drawn, so a slip in a schematic alone would fail LVS and reach no bench. Each
+circuit fault therefore patches the same slip into the schematic and into the
+layout script, the copy is rebuilt by ``make netlist layout``, LVS passes, and
+the extracted block carries the slip to its row. The faults are given in the
+table below, and runs S7 and T5 caught all five.
 
 .. list-table::
    :header-rows: 1
@@ -917,9 +981,9 @@ and runs S6 and T4 caught all five.
      - OTA copy M7 of the bias mirror at W = 2.4 um for 24 um, in the
        schematic and the layout, so ib_ota falls to a tenth
      - noise
-   * - dac_bypass_inverted
-     - the two gates of the DAC's filter bypass swapped, so the filter is
-       shorted once done is high and in during the search
+   * - dac_bypass_stuck
+     - gate of the DAC's bypass NMOS MBYN on done instead of done_n, in the
+       schematic and the layout, so the bypass stays on once done is high
      - noise_code
    * - comparator_output_before_latch
      - comparator output inverter fed from the StrongARM stage ahead of
@@ -930,7 +994,7 @@ and runs S6 and T4 caught all five.
      - logic_bench
    * - layout_rf_segment_swapped
      - one Rf segment drawn on the wrong side
-     - LVS of tia_core (run T4)
+     - LVS of tia_core (run T5)
 
 12. Runs
 ========
@@ -943,31 +1007,34 @@ The figures of this datasheet come from the runs below.
 
    * - Run
      - Command
+   * - S7
+     - ``signoff run signoff/thule_null.toml`` in CI on a clean clone of
+       commit 28907d8
+   * - T5
+     - ``signoff run signoff/tia_core.toml`` in the same CI run
+   * - D1
+     - ``signoff run signoff/tia_dac.toml`` in the same CI run
+   * - K3
+     - ``signoff run signoff/tia_comparator.toml`` in the same CI run
+   * - B3
+     - ``signoff run signoff/tia_bias.toml`` in the same CI run
    * - S6
      - ``signoff run signoff/thule_null.toml`` in CI on a clean clone of
-       commit 93662b4
-   * - T4
-     - ``signoff run signoff/tia_core.toml`` in the same CI run
-   * - K2
-     - ``signoff run signoff/tia_comparator.toml`` in the same CI run
-   * - B2
-     - ``signoff run signoff/tia_bias.toml`` in the same CI run
+       commit 93662b4, with the DAC schematic
    * - P2
      - ``make plots`` on commit e63fb4f, whose model parameters wrote the
        logic bench's case file (``make cases``)
-   * - P3
+   * - P4
      - ``make plots``, which runs ``make forecast`` and the ac, stab and
-       cal benches, on commit 93662b4
-   * - M2
-     - ``make cal-mismatch`` on commit e63fb4f
-   * - M3
-     - ``make cal-mismatch`` on commit 93662b4
+       cal benches, on commit 28907d8
+   * - M4
+     - ``make cal-mismatch`` on commit 28907d8
    * - R1
      - ``signoff sim signoff/thule_null.toml noise_code --corner tt
        --samples 0 --at magnitude=0,20,40,63`` on commit 58dd768, before the
        gate-line filter and the driver rail
-   * - R2
-     - ``make noise-record`` on commit 93662b4
+   * - R3
+     - ``make noise-record`` on commit 28907d8
 
 The plots are generated by ``python/plots.py`` from the runs of ``make
 plots``, and the layout pictures by ``layout/layout_png.py``.

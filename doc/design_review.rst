@@ -54,7 +54,8 @@ the run or row of ``signoff/thule_null.toml`` that covers it.
        the slow corner.
      - minor
      - 0.50 V for the sink, 0.15 V for the cascode, 0.05 V for the switch.
-     - dac bench, ``dac_sink_headroom_mv`` at every corner.
+     - dac_probe bench, ``dac_sink_headroom_mv`` at every corner, inputs at
+       0.88 and 0.90 V.
    * - DR-5
      - Two stacked PMOS diodes need 1.78 V at the slow corner, and an
        nfet_01v8 DDA leaves its tail 0.16 V.
@@ -89,8 +90,10 @@ the run or row of ``signoff/thule_null.toml`` that covers it.
    * - DR-10
      - A 1/0.15 um DAC switch saturates at the slow corner.
      - minor
-     - Switches sized to stay in triode at the slow corner.
-     - dac bench, ``dac_switch_vds_mv``; psrr_code bench at magnitude 40.
+     - Switches sized to keep their drop under 50 mV at the slow corner,
+       where the ON switch sits in weak inversion (DR-25).
+     - dac_probe bench, ``dac_switch_vds_mv``; psrr_code bench at magnitude
+       40.
    * - DR-11
      - A dac_bridge drives 1.0 V for a one; an L = 20 um nfet_01v8 fails the
        operating point at ss.
@@ -232,9 +235,9 @@ The plan to draw the comparator, the bias tree and the DAC, to repair the
 standby current and to add a tracking mode was reviewed in the same way, and
 the built circuit was read and simulated at tt, slow and fast as a review
 does. The table below keeps each finding with the run or row that covers it.
-Runs S5, T3, K1 and B1 are named in the README's results. Three findings wait
-for later steps: DR-21 for the tracking mode, and DR-25 and the DAC's part of
-DR-22 for the drawn DAC. They are not built yet.
+Runs S5, T3, K1 and B1 are named in the README's results. DR-25 and the
+DAC's part of DR-22 were built with the drawn DAC (run S7). DR-21 waits for
+the tracking mode and is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -270,16 +273,21 @@ DR-22 for the drawn DAC. They are not built yet.
      - ``make netlist`` writes tia_bias under the name
        tia_bias_schematic, which the bias bench places for its probes.
        The headroom bench places the OTA and CMFB schematics, which are
-       not listed cells. The DAC's part is not built yet.
-     - Row ``dr5_bias_headroom`` with tia_bias drawn (run S5).
+       not listed cells. tia_dac is written as tia_dac_schematic for the
+       dac_probe bench (headroom, switch drop, dump current), and the dac
+       bench, which reads only the pins, places the extracted DAC.
+     - Row ``dr5_bias_headroom`` with tia_bias drawn (run S5), rows
+       ``dr4_dac_sink_headroom`` and ``dr10_dac_switch_vds`` with tia_dac
+       drawn (run S7).
    * - DR-23
      - The run time of the drawn leaves and the tracking deck was not
        budgeted.
      - serious
      - The first calibration with the comparator, the bias tree and the
        buffers extracted was timed, and each bench's minutes leave room
-       for a host three times slower.
-     - CI time in the README (run S5).
+       for a host three times slower. With the DAC drawn as well, the
+       whole-circuit transients use the KLU solver.
+     - CI time in the README (runs S5 and S7).
    * - DR-24
      - An A B B A comparator row cannot mirror its routes, which gives
        about 10 mV of offset.
@@ -292,7 +300,9 @@ DR-22 for the drawn DAC. They are not built yet.
        DAC drop 50.2, 49.5 and 47.7 mV, and the bench holds 0.88 V only.
      - minor
      - Wider bit 0 to 2 switches and a 0.90 V case in the DAC bench.
-     - Not built yet (drawn DAC).
+       Bits 0 to 2 now take 2, 3 and 5 um.
+     - Rows ``dr4_dac_sink_headroom`` and ``dr10_dac_switch_vds`` at 0.88
+       and 0.90 V (dac_probe bench, run S7).
    * - DR-26
      - At slow with +/-25 uA in, a CMFB sink is in triode and the output
        common mode rises 13.8 mV.
@@ -364,11 +374,11 @@ not built yet.
        65% of the output noise power comes from the bias tree, which the
        40 replica units copy onto the units' gate line.
      - serious
-     - A res_high_po of 2.8 MOhm between the replica's gate and the
-       magnitude units' gates, bypassed by a transmission gate until done
-       rises. done is a pin of tia_dac and of the analog top.
+     - A res_high_po of 3000/0.35 um (3.3 MOhm at tt) between the
+       replica's gate and the magnitude units' gates, bypassed by a
+       transmission gate until done rises. done is a pin of tia_dac and of the analog top.
      - Row ``noise_code`` (noise_code bench, magnitude 40 of each sign,
-       every corner) and the fault ``dac_bypass_inverted`` (run S6).
+       every corner) and the fault ``dac_bypass_stuck`` (run S7).
    * - DR-32
      - A series switch at the reference pin works as a source follower at
        slow.

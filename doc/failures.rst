@@ -424,7 +424,7 @@ bench on the working tree.
      - The 40 replica units copy the bias tree's noise onto the gate line
        that the 63 magnitude units share, with a gain of 40/41 at
        magnitude 40.
-     - A 2.8 MOhm res_high_po (ten segments of 300/0.35 um) from the
+     - A res_high_po of 3000/0.35 um (3.3 MOhm at tt, ten segments) from the
        replica's gate to the units' gates, 7.9 kHz at fast, shorted by a
        transmission gate until done rises. 2.14, 1.82 and 2.47 pA/rtHz.
    * - tia_dac
@@ -514,3 +514,18 @@ configuration that names only that part, and the joined block with
        NMOS generator puts its gate via 15 nm lower, so the two tracks never
        met.
      - The patch extends the done track over the NMOS gate's via.
+   * - CI run time
+     - With the DAC extracted, CI took 34 min (spec 1153 s, faults 766 s),
+       over the 30 minutes of the budget. A calibration ran about 30%
+       longer than with the DAC schematic.
+     - The extracted DAC holds 535 transistors against 415 in the
+       schematic, because every finger of the cascodes and wide switches is
+       a device of its own. The start-up deck capped its step at 1 ns
+       (ngspice takes the print step as the cap when none is given), and the
+       model bench ran its calibration only after its block decks, which put
+       three calibrations in a row on the fault of the comparator.
+     - The whole-circuit transients use the KLU solver (a calibration 26%
+       faster, the same figures), the start-up deck caps its step at 10 ns
+       as the calibration deck does (settle times within 0.5 ns), and the
+       model bench runs its calibration beside its block decks. CI then took
+       23 min 1 s (run S7).

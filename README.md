@@ -19,8 +19,8 @@ little noise and little supply ripple at the code that the leakage sets.
 
 The blocks are connected as shown below. Leaf cells are xschem schematics in
 `xschem/`, the levels above are hand-written SPICE in `spice/`, and the state
-machine is SystemVerilog in `rtl/`. The core, the comparator and the bias tree
-are drawn by Magic scripts in `layout/`, and the DAC stays a schematic.
+machine is SystemVerilog in `rtl/`. The core, the DAC, the comparator and the
+bias tree are drawn by Magic scripts in `layout/`.
 
 ```
  inp  o--+------> +-----------+ op_p ---- outp o--+--> tia_comparator --> cmp
@@ -64,48 +64,49 @@ disabled.
 ## 3. Results
 
 Every figure below was printed by one CI run of 2026-12-21 on a clean clone
-of commit 93662b4, which took 26 min 6 s in all on the 8 cores of this host
-(2.0 GHz). Run S6 is its `signoff run signoff/thule_null.toml`, whose spec
-check took 879 s and fault check 592 s, and runs T4, K2 and B2 its sign-off of
-tia_core, tia_comparator and tia_bias. All four ended SIGNOFF PASS with
-`signoff/pending` empty. The datasheet, "thule-null datasheet", gives the same
-figures with the model's forecasts and the main curves. The corners are tt
-(1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and
-fast (ff, 1.98 V, 85 C, resistors and capacitors low). Calibration rows give
-the worst of the test currents -10, 0 and +10 uA at each corner.
+of commit 28907d8, which took 23 min 1 s in all on the 8 cores of this host
+(2.0 GHz). Run S7 is its `signoff run signoff/thule_null.toml`, whose spec
+check took 796 s and fault check 468 s, and runs T5, K3, B3 and D1 its
+sign-off of tia_core, tia_comparator, tia_bias and tia_dac. All five ended
+SIGNOFF PASS with `signoff/pending` empty. The datasheet, "thule-null
+datasheet", gives the same figures with the model's forecasts and the main
+curves. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors
+and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors
+low). Calibration rows give the worst of the test currents -10, 0 and +10 uA
+at each corner.
 
 The source column gives each figure's netlist as signoff prints it. In every
-whole-circuit run of S6 the core, the comparator, the bias tree and the
-sky130_fd_sc_hd__buf_2 buffers of the logic outputs are their layouts
-extracted for capacitance, and the DAC is its schematic, as the specification
-keeps it. signoff prints such a row as "met on the schematic", because one
-block of the run is a schematic, and its notes name tia_dac as the only block
-simulated without an extracted layout. "Layout" is a run of a drawn block
-alone in its own configuration.
+whole-circuit run of S7 the four analog blocks (the core, the DAC, the
+comparator and the bias tree) and the sky130_fd_sc_hd__buf_2 buffers of the
+logic outputs are their layouts extracted for capacitance, which signoff
+prints as "configured", and its notes name no block as simulated without an
+extracted layout. "Layout" is a run of a drawn block alone in its own
+configuration.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| Offset after trim, -10, 0, +10 uA | within +/-25 mV | 4.89 mV | 0.34 mV | 3.79 mV | schematic (DAC) |
-| Offset after trim, -3 and +5 uA | within +/-25 mV | -4.96 mV | | | schematic (DAC) |
-| Offset before trim, +/-10 uA | reported | 199.4 mV | 219.1 mV | 176.7 mV | schematic (DAC) |
-| Calibration done, from enable | at most 20 us | 16.0 us | 16.0 us | 16.0 us | schematic (DAC) |
-| Power after calibration | at most 3 mW | 1.16 mW | | | schematic (DAC) |
-| Transimpedance, lowest, 10 kHz to 1.3 MHz | at least 84 dBOhm | 85.78 | 86.49 | 84.82 | schematic (DAC) |
-| Transimpedance, highest, 10 kHz to 1.3 MHz | at most 88 dBOhm | 86.00 | 86.81 | 84.94 | schematic (DAC) |
-| Input noise at 500 kHz, DAC at mid-code | at most 3 pA/rtHz | 1.95 | 1.62 | 2.28 | schematic (DAC) |
-| Phase margin, worse loop | at least 50 deg | 72.4 | 80.2 | 65.4 | schematic (DAC) |
-| Supply gain at 1 MHz, no mismatch | at most -30 dB | -76.4 | -75.8 | -77.3 | schematic (DAC) |
-| Supply gain at 1 MHz, 20 mismatch samples | at most -30 dB | -58.6 (worst) | | | schematic (DAC) |
-| THD, 1 Vpp at 200 kHz (stretch) | at most -50 dB | -98.6 | | | schematic (DAC) |
-| Model code less transistor code, five test currents | within +/-1 LSB | 0, and +1 at +10 uA | | | model and schematic (DAC) |
+| Offset after trim, -10, 0, +10 uA | within +/-25 mV | 4.88 mV | 0.33 mV | 3.78 mV | configured |
+| Offset after trim, -3 and +5 uA | within +/-25 mV | -4.95 mV | | | configured |
+| Offset before trim, +/-10 uA | reported | 199.4 mV | 219.1 mV | 176.7 mV | configured |
+| Calibration done, from enable | at most 20 us | 16.0 us | 16.0 us | 16.0 us | configured |
+| Power after calibration | at most 3 mW | 1.16 mW | | | configured |
+| Transimpedance, lowest, 10 kHz to 1.3 MHz | at least 84 dBOhm | 85.78 | 86.49 | 84.82 | configured |
+| Transimpedance, highest, 10 kHz to 1.3 MHz | at most 88 dBOhm | 86.00 | 86.81 | 84.94 | configured |
+| Input noise at 500 kHz, DAC at mid-code | at most 3 pA/rtHz | 1.95 | 1.62 | 2.28 | configured |
+| Phase margin, worse loop | at least 50 deg | 72.4 | 80.2 | 65.4 | configured |
+| Supply gain at 1 MHz, no mismatch | at most -30 dB | -73.9 | -73.3 | -74.8 | configured |
+| Supply gain at 1 MHz, 20 mismatch samples | at most -30 dB | -58.9 (worst) | | | configured |
+| THD, 1 Vpp at 200 kHz (stretch) | at most -50 dB | -98.6 | | | configured |
+| Model code less transistor code, five test currents | within +/-1 LSB | 0, and +1 at +10 uA | | | model and configured |
 | Logic bench failures, 309 calibrations | 0 | 0 | | | Icarus |
 | Unknown outputs after reset | 0 | 0 | | | Icarus |
 | Routing, antenna and DRC violations of the flow | 0 | 0 | | | OpenROAD flow |
 | Setup slack with recovery, 5% derate | at least 0 ns | | 116.8 ns | 118.6 ns | routed, slow and fast Liberty |
 | Hold slack with removal, 5% derate | at least 0 ns | | 0.60 ns | 0.107 ns | routed, slow and fast Liberty |
-| Core transimpedance, lowest (run T4) | at least 84 dBOhm | 85.78 | 86.48 | 84.81 | layout |
-| Comparator decision, +1 and -1 mV (run K2) | at most 100 ns | 3.29 ns | 4.29 ns | 2.75 ns | layout |
-| Bias output error, 0.4 and 1.1 V (run B2) | within +/-5% | +0.26% | -0.14% | +0.60% | layout |
+| Core transimpedance, lowest (run T5) | at least 84 dBOhm | 85.78 | 86.48 | 84.81 | layout |
+| DAC full scale, both signs (run D1) | 15.0 to 16.5 uA | 15.749 | 15.749 | 15.748 | layout |
+| Comparator decision, +1 and -1 mV (run K3) | at most 100 ns | 3.29 ns | 4.29 ns | 2.75 ns | layout |
+| Bias output error, 0.4 and 1.1 V (run B3) | within +/-5% | +0.26% | -0.14% | +0.60% | layout |
 
 At +10 uA the model ends on magnitude 40 and the transistors on 39. The test
 current lies 0.03 LSB from that code boundary, where the output is within
@@ -113,52 +114,60 @@ current lies 0.03 LSB from that code boundary, where the output is within
 (cmp bench) decides the model's last step. The other four test currents agree
 exactly.
 
-The project's own rows in run S6 check the design-review findings, the
+The project's own rows in run S7 check the design-review findings, the
 budgets of the plan, the standby current, the block mismatch and the DAC at
-the code that nulls the leakage. The headroom rows of the OTA and CMFB read
-device parameters by name, so their bench places the schematic OTA and CMFB,
-whose operating point the capacitance-only extraction leaves unchanged, and
-the bias bench places the schematic of the bias tree under the name
-tia_bias_schematic for the same reason.
+the code that nulls the leakage. The headroom rows read device parameters by
+name, which the extraction renumbers, so their benches place schematics whose
+operating point the capacitance-only extraction leaves unchanged: the headroom
+bench the schematic OTA and CMFB, the bias bench the bias tree under the name
+tia_bias_schematic, and the dac_probe bench the DAC under the name
+tia_dac_schematic. signoff prints those rows as configured too, and their
+source column below names the schematic copy. The dac bench reads only pins
+and places the extracted DAC.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| Input noise at 500 kHz, magnitude 40 against +10 and -10 uA, done high | at most 3 pA/rtHz | 2.14 | 1.82 | 2.47 | schematic (DAC) |
-| Supply gain at 1 MHz, magnitude 40, sign 1 and sign 0 | at most -40 dB | -64.2 | -62.5 | -64.5 | schematic (DAC) |
-| Supply gain at 1 MHz, magnitude 63, sign 1 and sign 0 | at most -40 dB | -60.6 | -60.9 | -60.8 | schematic (DAC) |
-| Output drift 4 to 5 us after done, against 0.2 to 1.2 us, every test current | within +/-1 mV | 0.006 | 0.005 | 0.008 | schematic (DAC) |
-| DAC current step when done rises, magnitude 63 | at most 25 nA | 2.60 | 2.43 | 3.67 | schematic |
-| Standby current into vdd, en low after a calibration | at most 1 uA (tt, slow), 5 uA (fast) | 0.023 uA | 0.018 uA | 0.61 uA | schematic (DAC) |
-| Offset after trim, reset 15 us before enable, +10 uA | within +/-25 mV | 4.89 mV | | | schematic (DAC) |
-| Done, reset 15 us before enable | at most 20 us | 15.5 us | | | schematic (DAC) |
-| CM loop phase margin | at least 50 deg | 72.4 | 80.2 | 65.4 | schematic (DAC) |
-| Comparator clock pulses a calibration | exactly 7 | 7 | 7 | 7 | schematic (DAC) |
-| Shortest comparator clock pulse | at least 100 ns | 125.4 | 125.4 | 125.3 | schematic (DAC) |
-| Output CM within 10 mV of vcm from either rail | at most 4 us | 0.48 | 0.46 | 0.49 | schematic (DAC) |
-| OTA vds - vdsat after enable | at least 50 mV | 205 | 172 | 218 | schematic |
-| OTA vds - vdsat, +/-25 uA in | at least 20 mV | 204 | 172 | 200 | schematic |
-| CMFB vds - vdsat after enable | at least 50 mV | 212 | 182 | 239 | schematic |
-| CMFB vds - vdsat, +/-25 uA in | at least 20 mV | 67 | 25 | 112 | schematic |
-| Bias tree vds - vdsat after enable | at least 50 mV | 103 | 126 | 69 | schematic |
-| DAC sink and cascode vds - vdsat | at least 50 mV | 90 | 102 | 74 | schematic |
-| DAC switch drop | at most 50 mV | 1.3 | 47.5 | 0.6 | schematic |
-| DAC bit-5 error 5 us after enable | at most 25 nA | 0.58 | 0.19 | 1.16 | schematic |
-| OTA input offset, 3 sigma of 20 samples | within +/-5 mV | 3.19 | | | schematic (DAC) |
-| Comparator offset, 3 sigma of 20 samples | at most 6 mV | 3.64 | | | schematic (DAC) |
-| DAC bit current, 20 samples | weight +/-5% | bit 5 at 30.93 to 33.25 LSB | | | schematic |
-| DAC step at each major carry, 20 samples | 0 to 2 LSB | 0.88 to 1.10 | | | schematic |
+| Input noise at 500 kHz, magnitude 40 against +10 and -10 uA, done high | at most 3 pA/rtHz | 2.14 | 1.81 | 2.47 | configured |
+| Supply gain at 1 MHz, magnitude 40, sign 1 and sign 0 | at most -40 dB | -62.0 | -62.2 | -62.3 | configured |
+| Supply gain at 1 MHz, magnitude 63, sign 1 and sign 0 | at most -40 dB | -56.1 | -58.4 | -56.8 | configured |
+| Output drift 4 to 5 us after done, against 0.2 to 1.2 us, every test current | within +/-1 mV | 0.004 | 0.003 | 0.006 | configured |
+| DAC current step when done rises, magnitude 63 | at most 25 nA | 1.50 | 1.45 | 2.43 | configured |
+| Standby current into vdd, en low after a calibration | at most 1 uA (tt, slow), 5 uA (fast) | 0.024 uA | 0.018 uA | 0.61 uA | configured |
+| Offset after trim, reset 15 us before enable, +10 uA | within +/-25 mV | 4.88 mV | | | configured |
+| Done, reset 15 us before enable | at most 20 us | 15.5 us | | | configured |
+| CM loop phase margin | at least 50 deg | 72.4 | 80.2 | 65.4 | configured |
+| Comparator clock pulses a calibration | exactly 7 | 7 | 7 | 7 | configured |
+| Shortest comparator clock pulse | at least 100 ns | 125.4 | 125.4 | 125.3 | configured |
+| Output CM within 10 mV of vcm from either rail | at most 4 us | 0.48 | 0.46 | 0.49 | configured |
+| OTA vds - vdsat after enable | at least 50 mV | 205 | 172 | 218 | schematic copy |
+| OTA vds - vdsat, +/-25 uA in | at least 20 mV | 204 | 172 | 200 | schematic copy |
+| CMFB vds - vdsat after enable | at least 50 mV | 212 | 182 | 239 | schematic copy |
+| CMFB vds - vdsat, +/-25 uA in | at least 20 mV | 67 | 25 | 112 | schematic copy |
+| Bias tree vds - vdsat after enable | at least 50 mV | 103 | 126 | 69 | schematic copy |
+| DAC sink and cascode vds - vdsat, inputs at 0.88 and 0.90 V | at least 50 mV | 90 | 102 | 74 | schematic copy |
+| DAC switch drop, inputs at 0.88 and 0.90 V | at most 50 mV | 1.4 | 44.4 | 0.7 | schematic copy |
+| DAC bit-5 error 5 us after enable | at most 25 nA | 0.84 | 0.31 | 1.71 | configured |
+| OTA input offset, 3 sigma of 20 samples | within +/-5 mV | 3.19 | | | configured |
+| Comparator offset, 3 sigma of 20 samples | at most 6 mV | 3.64 | | | configured |
+| DAC bit current, 20 samples | weight +/-5% | bit 0 at 0.965 to 1.045 LSB | | | configured |
+| DAC step at each major carry, 20 samples | 0 to 2 LSB | 0.91 to 1.08 | | | configured |
 
 The noise and supply rows at the nulling code give the worse sign at each
 corner, and the drift row the largest magnitude over the test currents. Before
 the gate-line filter and the driver rail, the same benches gave 3.32, 3.09 and
 3.57 pA/rtHz and -44.0, -41.5 and -44.9 dB at magnitude 40 (commit 58dd768,
-`signoff sim` of noise_code and psrr_code). The filter is a 2.8 MOhm
-res_high_po from the replica's gate to the 63 magnitude units, whose gates put
-its corner at 7.9 kHz at fast, and a transmission gate shorts it until done
-rises. The NOR gates that drive the switch gates take their supply through
-200 kOhm with 8 pF of MOS capacitance. The DAC switch drop at slow rose from
-36.2 to 47.5 mV, because the bench reads it 0.9 us after a full-scale code
-step, while the rail still recovers from charging the switch gates.
+`signoff sim` of noise_code and psrr_code, DAC schematic). The filter is a
+res_high_po of 3000/0.35 um (3.3 MOhm at tt) from the replica's gate to the
+63 magnitude units, whose gates put its corner at 7.9 kHz at fast, and a
+transmission gate shorts it until done rises. The NOR gates that drive the
+switch gates take their supply through 200 kOhm with 8 pF of MOS capacitance.
+With the DAC drawn, the supply gain at magnitude 63 reads -56.1 dB at tt
+against -60.6 dB on the schematic (run S6), and the mid-code supply gain -73.9
+against -76.4 dB, both well inside their rows. The switch drop is read 0.9 us
+after a step from zero to full scale, while the driver rail still recovers.
+With the bit 0 to 2 switches widened to 2, 3 and 5 um, the largest drop at
+slow with the inputs at 0.90 V is 44.4 mV, on bit 3, and 33.2 mV once the
+rail has settled.
 
 With en low the bias tree pulls ib_ota, ib_cmfb and ib_dac to vss, the OTA
 holds its second-stage gates at vdd, and the cleared done closes the filter's
@@ -169,40 +178,50 @@ from its own source, which reads 10.0 uA at every corner and flows to vss,
 and the output common mode rests at 0.900 V (tt) to 0.906 V (fast) through
 Rf and the mixer.
 
-At typical with +10 uA the calibration ends on sign 1 and magnitude 39. In
-run S6 each calibration run took 167 to 183 s from the time its deck was
-written to the last line of its log (248 s for the 38 us run with reset
-first), each standby run 184 to 190 s, each model bench run 218 to 228 s with
-its block decks, and the flow bench 238 s. Each bench's minutes (20 for the calibration
-and standby decks, 30 for the model and the flow) leave room for a host three
-times slower. Without mismatch the supply gain of the plain corners is set
-only by the small asymmetry of the drawn blocks, so the mismatch row is the
-real figure.
+At typical with +10 uA the calibration ends on sign 1 and magnitude 39. The
+first calibration at tt with all four analog blocks extracted took 200 s
+(`signoff sim` of the cal bench at +10 uA, six benches sharing the 8 cores),
+against 167 to 183 s with the DAC schematic in run S6. The whole-circuit
+transients use ngspice's KLU solver, which ran a calibration 26% faster than
+the default solver with the same figures, and the model bench runs its
+calibration beside its block decks. In run S7 each calibration run took
+167 to 226 s from the time its deck was written to the last line of its log
+(232 s for the 38 us run with reset first), each standby run 160 to 169 s,
+each model bench run 171 to 214 s with its block decks, and the flow bench
+208 s. Each bench's minutes (20 for the calibration and standby decks, 30
+for the model and the flow) leave room for a host three times slower. Without
+mismatch the supply gain of the plain corners is set only by the small
+asymmetry of the drawn blocks, so the mismatch row is the real figure.
 
-The core, the comparator and the bias tree are drawn by Magic scripts (`make
-layout`) that source one file of drawing helpers. Each passed its own sign-off
-with zero DRC errors in the KLayout deck and in Magic's full rules and an LVS
-match: the core (run T4) with 43 devices and 12 ports, 14242 um2 (65 x 219.1
-um) and 1088 fF of extracted wiring, the comparator (run K2) with 31 devices
-and 7 ports, 1094 um2 and 114 fF, and the bias tree (run B2) with 23 devices
-and 7 ports, 2195 um2 (69.4 x 31.6 um) and 362 fF. The drawn blocks are
-unchanged since the previous CI run.
+The four analog blocks are drawn by Magic scripts (`make layout`) that source
+one file of drawing helpers. Each passed its own sign-off with zero DRC errors
+in the KLayout deck and in Magic's full rules and an LVS match: the core (run
+T5) with 43 devices and 12 ports, 14242 um2 (65 x 219.1 um) and 1088 fF of
+extracted wiring, the DAC (run D1) with 423 devices and 14 ports, 20937 um2
+(179.7 x 116.5 um) and 1321 fF, the comparator (run K3) with 31 devices and 7
+ports, 1094 um2 and 114 fF, and the bias tree (run B3) with 23 devices and 7
+ports, 2195 um2 (69.4 x 31.6 um) and 362 fF. The DAC's 63 magnitude units and
+40 replica units are strips of three 0.45/15 um devices in two rows, each bit
+placed about the centre of the array in both directions, as the bit map in the
+datasheet shows.
 
 All five planted faults were caught in the same CI run: the OTA copy of the
 bias mirror at a tenth (patched into the schematic and the layout of
-tia_bias) by the noise row of run S6 at 5.03 pA/rtHz, the two gates of the
-DAC's filter bypass swapped (in the schematic of tia_dac) by the noise row at
-the nulling code at 3.53 pA/rtHz (fast), the comparator output taken ahead of
-its SR latch (in both views of tia_comparator) by model_agreement at -102 to
--23 LSB, cmp_en launched on the rising edge by the logic bench with 5002
-failures, and a swapped Rf segment by the LVS of run T4. The layouts are
-shown below (generated by `make layout-png`).
+tia_bias) by the noise row of run S7 at 5.03 pA/rtHz, the gate of the
+DAC's bypass NMOS on done instead of done_n (in both views of tia_dac) by the
+noise row at the nulling code at 3.46 pA/rtHz (fast), the comparator
+output taken ahead of its SR latch (in both views of tia_comparator) by
+model_agreement at -102 to -23 LSB, cmp_en launched on the rising edge by the
+logic bench with 5002 failures, and a swapped Rf segment by the LVS of
+run T5. The layouts are shown below (generated by `make layout-png`).
 
 ![tia_core layout](doc/tia_core_layout.png)
 
 ![tia_comparator layout](doc/tia_comparator_layout.png)
 
 ![tia_bias layout](doc/tia_bias_layout.png)
+
+![tia_dac layout](doc/tia_dac_layout.png)
 
 The crossed corners (ss and ff at 1.62 V with low resistors and capacitors,
 ff at 1.98 V and 85 C with high ones) are run by `make crossed` outside CI and
@@ -226,7 +245,7 @@ typical with +10 uA of leakage, and prints the final code (code_sign,
 code_magnitude), the done time and the offsets before and after the trim. It
 also runs the same case with reset released 15 us before enable, because that
 row shares the bench and the test current. The second builds everything from
-source, draws the core, the comparator and the bias tree, runs the
+source, draws the four analog blocks, runs the
 measurement tests and then the sign-off of each configuration in `signoff/`.
 
 ```
@@ -251,7 +270,7 @@ the comparison fails on a correct layout, and the logic needs no LVS from the
 flow.
 `signoff run signoff/thule_null.toml` judges every figure of the whole circuit
 against the locked limits in `signoff/thule_null.limits.toml`, and `signoff
-run signoff/tia_core.toml`, `signoff/tia_comparator.toml` and
-`signoff/tia_bias.toml` each drawn block against its own locked limits file
-beside it. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+run signoff/tia_core.toml`, `signoff/tia_dac.toml`,
+`signoff/tia_comparator.toml` and `signoff/tia_bias.toml` each drawn block
+against its own locked limits file beside it. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`, which CI prints.
