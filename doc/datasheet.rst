@@ -911,7 +911,10 @@ hold, from the array outwards, the cascodes, the switches, their NOR drivers
 and the sign and enable logic, one row a bit, with the replica cascode and
 the logic below and the driver rail's resistor and MOS capacitors above. inp
 and inm leave the switches on two m3 trunks side by side, which no switch
-gate line crosses.
+gate line crosses. Inside a slice the inm feeders pass over the inp switches
+to reach their own, so the two inputs are not wired as mirror images there.
+The supply gain at magnitude 63 differs by 1.3 dB between the signs at tt
+(run S7).
 
 Each block is signed off in its own configuration, which finds zero DRC errors
 in KLayout's deck and in Magic's full rules, an LVS match, and its locked row

@@ -166,8 +166,8 @@ against -60.6 dB on the schematic (run S6), and the mid-code supply gain -73.9
 against -76.4 dB, both well inside their rows. The switch drop is read 0.9 us
 after a step from zero to full scale, while the driver rail still recovers.
 With the bit 0 to 2 switches widened to 2, 3 and 5 um, the largest drop at
-slow with the inputs at 0.90 V is 44.4 mV, on bit 3, and 33.2 mV once the
-rail has settled.
+slow with the inputs at 0.90 V is 44.4 mV (run S7). A copy of the deck that
+printed each bit put it on bit 3, which was not widened.
 
 With en low the bias tree pulls ib_ota, ib_cmfb and ib_dac to vss, the OTA
 holds its second-stage gates at vdd, and the cleared done closes the filter's
@@ -183,7 +183,8 @@ first calibration at tt with all four analog blocks extracted took 200 s
 (`signoff sim` of the cal bench at +10 uA, six benches sharing the 8 cores),
 against 167 to 183 s with the DAC schematic in run S6. The whole-circuit
 transients use ngspice's KLU solver, which ran a calibration 26% faster than
-the default solver with the same figures, and the model bench runs its
+the default solver with the same figures (two `signoff sim` runs of the cal
+bench at tt and +10 uA side by side, with and without the option), and the model bench runs its
 calibration beside its block decks. In run S7 each calibration run took
 167 to 226 s from the time its deck was written to the last line of its log
 (232 s for the 38 us run with reset first), each standby run 160 to 169 s,
