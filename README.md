@@ -68,7 +68,12 @@ of commit 28907d8, which took 23 min 1 s in all on the 8 cores of this host
 (2.0 GHz). Run S7 is its `signoff run signoff/thule_null.toml`, whose spec
 check took 796 s and fault check 468 s, and runs T5, K3, B3 and D1 its
 sign-off of tia_core, tia_comparator, tia_bias and tia_dac. All five ended
-SIGNOFF PASS with `signoff/pending` empty. The datasheet, "thule-null
+SIGNOFF PASS with `signoff/pending` empty. Two later CI runs, on commits
+a637729 and 75a7b07, which change only documents and the layout scripts'
+helpers (the drawn geometry was checked equal), printed the same figures and
+took 25 min 7 s and 28 min 43 s. In the last of them every simulation ran
+about 37% slower than in S7, because the speed of this host varies from run
+to run. The datasheet, "thule-null
 datasheet", gives the same figures with the model's forecasts and the main
 curves. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors
 and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors
