@@ -141,7 +141,7 @@ PARAMETERS := $(FORECAST)/model/spec/model/tt_iin_10u/parameters.json
 MODEL_RUNS := --ota $(FORECAST)/ota_mm --cmp $(FORECAST)/cmp --dac $(FORECAST)/dac_mm
 NOISE_CODE := $(FORECAST)/noise_code
 
-.PHONY: model-runs noise-code-runs noise-record forecast cases cal-mismatch plots
+.PHONY: model-runs noise-code-runs noise-record forecast track-forecast cases cal-mismatch plots
 
 # Kept out of `make test`. The model bench at typical gives the parameters,
 # and the mismatch block benches their spreads (20 samples each).
@@ -165,6 +165,11 @@ forecast: model-runs noise-code-runs
 	PYTHONPATH=python $(PYTHON) -m model.forecast --parameters $(PARAMETERS) $(MODEL_RUNS) \
 	  --noise-code $(NOISE_CODE) --out $(FORECAST)
 
+# Steepest leakage ramp within the limit, and the dither at held leakages
+track-forecast: model-runs
+	PYTHONPATH=python $(PYTHON) -m model.forecast --parameters $(PARAMETERS) $(MODEL_RUNS) \
+	  --track --out $(FORECAST)
+
 # The logic bench's case file, committed
 cases: model-runs
 	PYTHONPATH=python $(PYTHON) -m model.forecast --parameters $(PARAMETERS) \
@@ -183,5 +188,6 @@ plots: forecast
 	signoff sim signoff/thule_null.toml ac --samples 0 --out $(PLOTS)/ac
 	signoff sim signoff/thule_null.toml stab --corner tt --samples 0 --out $(PLOTS)/stab
 	signoff sim signoff/thule_null.toml cal --corner tt --samples 0 --at iin=10u --out $(PLOTS)/cal
+	signoff sim signoff/thule_null.toml track --corner tt --samples 0 --out $(PLOTS)/track
 	PYTHONPATH=python $(PYTHON) python/plots.py --ac $(PLOTS)/ac --stab $(PLOTS)/stab --cal $(PLOTS)/cal \
-	  --model $(FORECAST)/model --forecast $(FORECAST) --out doc/plots
+	  --track $(PLOTS)/track --model $(FORECAST)/model --forecast $(FORECAST) --out doc/plots

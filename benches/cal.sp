@@ -4,7 +4,7 @@ thule-null calibration, whole circuit with the state machine
 * ============================================================================
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8 iin=0 t_en=1u t_rst=1.53u t_on=1
+.param vdd=1.8 iin=0 t_en=1u t_rst=1.53u t_on=1 track_level=0
 .include cal_circuit.inc
 
 * Times reach the control block through .csparam, which takes the last

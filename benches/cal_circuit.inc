@@ -40,12 +40,16 @@ ren    en_s   en   50
 vrst   rst_s  0  pulse(0 {vdd} {t_rst} 1n 1n 1 2)
 rrst   rst_s  rst_n 50
 
+* track at the deck's level: low in the calibration decks, so that the code
+* holds from done, and high in the tracking deck
+vtrack track  0  {track_level}
+
 * ----------------------------------------------------------------------------
 * Device under test, state machine and loads
 * ----------------------------------------------------------------------------
 
 xdut   vdd 0 inp inm outp outm cm ibias en
 + code6 code5 code4 code3 code2 code1 code0 done clk cmp_en cmp thule_null
-xlogic vddl 0 clk rst_n en cmp code6 code5 code4 code3 code2 code1 code0 cmp_en done cal_logic
+xlogic vddl 0 clk rst_n en cmp track code6 code5 code4 code3 code2 code1 code0 cmp_en done cal_logic
 cloadp outp 0 2p
 cloadm outm 0 2p

@@ -4,7 +4,8 @@ thule-null standby current after a calibration
 * ============================================================================
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param vdd=1.8 iin=10u t_en=1u t_rst=1.53u t_on=17u
+* track is high, so the tracking loop is running when en falls.
+.param vdd=1.8 iin=10u t_en=1u t_rst=1.53u t_on=17u track_level={vdd}
 .include cal_circuit.inc
 
 .csparam t_off_cs={t_en + t_on}
@@ -12,9 +13,9 @@ thule-null standby current after a calibration
 
 .control
 set num_threads=1
-save v(outp) v(outm) v(done) i(vdd) i(vref)
+save v(outp) v(outm) v(done) v(cmp_en) i(vdd) i(vref)
 
-* en falls 1.5 us after done at the latest, the clock keeps running
+* en falls 1 us after done, the clock keeps running
 let t_stop = t_off_cs + 7u
 * KLU, as in the calibration deck
 option klu
@@ -27,6 +28,14 @@ let failed = 0
 let m_done = 1e30
 meas tran m_done when v(done)=$&vhalf rise=1
 if m_done > t_off_cs
+  let failed = failed + 1
+end
+
+* the loop's first decision, the eighth comparator enable, before en fell
+let m_track = 1e30
+meas tran m_track when v(cmp_en)=$&vhalf rise=8
+if m_track > t_off_cs
+  echo "error: the tracking loop made no decision before en fell"
   let failed = failed + 1
 end
 

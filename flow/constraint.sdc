@@ -43,6 +43,11 @@ set_input_delay -clock clk -min 1.0 [get_ports cmp]
 set_input_delay -clock clk 0.0 [get_ports {rst_n en}]
 set_false_path -from [get_ports {rst_n en}]
 
+# track comes from the reader's controller, asynchronous to clk, and enters
+# its own pair of synchronizer flops, so its path is not timed either.
+set_input_delay -clock clk 0.0 [get_ports track]
+set_false_path -from [get_ports track]
+
 # ----------------------------------------------------------------------------
 # Outputs
 # ----------------------------------------------------------------------------

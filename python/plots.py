@@ -106,6 +106,21 @@ def calibration(cal_run, out):
     save(figure, out / "calibration.png", cal_run)
 
 
+def tracking(track_run, out):
+    data = load(Path(track_run, "spec", "track", "tt", "track_trace.txt"), 5)
+    done = data[np.argmax(data[:, 3] > 0.9), 0]
+    shown = data[:, 0] > done - 2e-6
+    time = 1e6 * (data[shown, 0] - done)
+    figure, (output, code) = plt.subplots(2, 1, figsize=(6.0, 4.6), sharex=True)
+    output.plot(time, 1e3 * data[shown, 1], linewidth=0.8)
+    output.set(ylabel="Output (mV)")
+    code.step(time, data[shown, 2], where="post", linewidth=0.8)
+    code.set(xlabel="Time from done (us)", ylabel="Signed code")
+    for axis in (output, code):
+        axis.grid(True, linewidth=0.3)
+    save(figure, out / "tracking.png", track_run)
+
+
 def residual(forecast, out):
     path = Path(forecast, "sweep.csv")
     if not path.is_file():
@@ -127,6 +142,7 @@ def main(argv=None):
     parser.add_argument("--ac", required=True)
     parser.add_argument("--stab", required=True)
     parser.add_argument("--cal", required=True)
+    parser.add_argument("--track", required=True)
     parser.add_argument("--model", required=True)
     parser.add_argument("--forecast", required=True)
     parser.add_argument("--out", required=True)
@@ -139,6 +155,7 @@ def main(argv=None):
         input_noise(arguments.model, out)
         loop_gain(arguments.stab, out)
         calibration(arguments.cal, out)
+        tracking(arguments.track, out)
         residual(arguments.forecast, out)
     except PlotError as error:
         print(f"error: {error}", file=sys.stderr)

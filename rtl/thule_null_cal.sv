@@ -7,6 +7,7 @@ module thule_null_cal (
   input  logic       rst_n,
   input  logic       en,
   input  logic       cmp,
+  input  logic       track,
   output logic [6:0] code,
   output logic       cmp_en,
   output logic       done
@@ -55,10 +56,71 @@ module thule_null_cal (
   endfunction
 
   // --------------------------------------------------------------------------
-  // Successive approximation
+  // Track synchronizer
   // --------------------------------------------------------------------------
 
-  // position 6 is the sign, then the magnitude bits from 5 down to 0.
+  // track comes from the reader's controller in another clock domain, so it
+  // passes two flops as the reset does, and cmp_en never moves while clk is
+  // high.
+  logic [1:0] track_sync;
+  logic       tracking;
+
+  always_ff @(posedge clk or negedge run_n)
+    if (!run_n) track_sync <= 2'b00;
+    else        track_sync <= {track_sync[0], track};
+
+  assign tracking = done & track_sync[1];
+
+  // --------------------------------------------------------------------------
+  // Tracking cadence and votes
+  // --------------------------------------------------------------------------
+
+  // One decision every 8 clocks while tracking, timed as in the search:
+  // cmp_en rises on the falling edge in phase 0, the comparator is clocked
+  // on the rising edge that ends phase 0, and its decision is read on the
+  // rising edge that ends phase 1. cmp = 1 (outp above outm, the DAC takes
+  // too little) is a vote up. Two votes the same way make a step; a step or
+  // two opposite votes clear the votes.
+  localparam logic [2:0] LaunchPhase = 3'd0;
+  localparam logic [2:0] ReadPhase   = 3'd1;
+
+  localparam logic [1:0] NoVote = 2'b00;
+  localparam logic [1:0] VoteUp = 2'b01;
+  localparam logic [1:0] VoteDn = 2'b10;
+
+  logic [2:0] phase;
+  logic [1:0] vote;
+  logic       read;
+  logic       up;
+  logic       step_up;
+  logic       step_down;
+
+  always_ff @(posedge clk or negedge run_n)
+    if (!run_n)         phase <= '0;
+    else if (!tracking) phase <= '0;
+    else                phase <= phase + 3'd1;
+
+  assign read      = tracking && phase == ReadPhase;
+  assign up        = cmp;
+  assign step_up   = read && up && vote == VoteUp;
+  assign step_down = read && !up && vote == VoteDn;
+
+  always_ff @(posedge clk or negedge run_n)
+    if (!run_n)                   vote <= NoVote;
+    else if (!tracking)           vote <= NoVote;
+    else if (read) begin
+      if (vote == NoVote)         vote <= up ? VoteUp : VoteDn;
+      else                        vote <= NoVote;
+    end
+
+  // --------------------------------------------------------------------------
+  // Successive approximation, then tracking steps
+  // --------------------------------------------------------------------------
+
+  // position 6 is the sign, then the magnitude bits from 5 down to 0. After
+  // done a step moves the signed code (2 code6 - 1) x code[5:0] by one: away
+  // from zero on its own sign, towards zero against it, and across zero to
+  // magnitude 1 of the step's sign. It holds at magnitude 63.
   always_ff @(posedge clk or negedge run_n)
     if (!run_n) begin
       position <= 3'd6;
@@ -75,6 +137,13 @@ module thule_null_cal (
           code[position - 3'd1] <= 1'b1;
           position              <= position - 3'd1;
         end
+      end else if (step_up || step_down) begin
+        if (code[5:0] == 6'd0)
+          code <= {step_up, 6'd1};
+        else if (code[6] == step_up && code[5:0] != 6'd63)
+          code[5:0] <= code[5:0] + 6'd1;
+        else if (code[6] != step_up)
+          code[5:0] <= code[5:0] - 6'd1;
       end
 
       if (count_next == DoneClock) done <= 1'b1;
@@ -88,6 +157,6 @@ module thule_null_cal (
   // phase, and the gate in the comparator makes no short pulse.
   always_ff @(negedge clk or negedge run_n)
     if (!run_n) cmp_en <= 1'b0;
-    else        cmp_en <= decision(count_next);
+    else        cmp_en <= decision(count_next) || (tracking && phase == LaunchPhase);
 
 endmodule

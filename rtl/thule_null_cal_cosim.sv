@@ -5,10 +5,10 @@
 // vlnggen orders the ports of a Verilator model by its own rules, so the
 // wrapper passes one input vector and one output vector. d_cosim maps the
 // first node of each bracket to the most significant bit:
-//   d_in  [cmp en rst_n clk]
+//   d_in  [track cmp en rst_n clk]
 //   d_out [done cmp_en code6 code5 code4 code3 code2 code1 code0]
 module thule_null_cal_cosim (
-  input  logic [3:0] inputs,
+  input  logic [4:0] inputs,
   output logic [8:0] outputs
 );
 
@@ -16,11 +16,12 @@ module thule_null_cal_cosim (
   logic       rst_n;
   logic       en;
   logic       cmp;
+  logic       track;
   logic [6:0] code;
   logic       cmp_en;
   logic       done;
 
-  assign {cmp, en, rst_n, clk} = inputs;
+  assign {track, cmp, en, rst_n, clk} = inputs;
   assign outputs               = {done, cmp_en, code};
 
   thule_null_cal cal (
@@ -28,6 +29,7 @@ module thule_null_cal_cosim (
     .rst_n  (rst_n),
     .en     (en),
     .cmp    (cmp),
+    .track  (track),
     .code   (code),
     .cmp_en (cmp_en),
     .done   (done)

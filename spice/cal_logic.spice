@@ -2,14 +2,14 @@
 * cal_logic.spice         SAR state machine in d_cosim, with bridges
 * ============================================================================
 
-.subckt cal_logic vdd vss clk rst_n en cmp code6 code5 code4 code3 code2 code1 code0 cmp_en done
+.subckt cal_logic vdd vss clk rst_n en cmp track code6 code5 code4 code3 code2 code1 code0 cmp_en done
 
 * ----------------------------------------------------------------------------
 * Inputs, one threshold at vdd/2
 * ----------------------------------------------------------------------------
 
-ainputs [%vd(cmp vss) %vd(en vss) %vd(rst_n vss) %vd(clk vss)]
-+       [digital_cmp digital_en digital_rst_n digital_clk] input_bridge
+ainputs [%vd(track vss) %vd(cmp vss) %vd(en vss) %vd(rst_n vss) %vd(clk vss)]
++       [digital_track digital_cmp digital_en digital_rst_n digital_clk] input_bridge
 .model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2}
 
 * ----------------------------------------------------------------------------
@@ -18,7 +18,7 @@ ainputs [%vd(cmp vss) %vd(en vss) %vd(rst_n vss) %vd(clk vss)]
 
 * The first node of each bracket is the most significant bit of the
 * wrapper's vector. signoff puts the project's root in place of $ROOT.
-acal [digital_cmp digital_en digital_rst_n digital_clk]
+acal [digital_track digital_cmp digital_en digital_rst_n digital_clk]
 +    [digital_done digital_cmp_en digital_code6 digital_code5 digital_code4
 +     digital_code3 digital_code2 digital_code1 digital_code0] cal_model
 .model cal_model d_cosim simulation="$ROOT/build/cosim/thule_null_cal_cosim.so"

@@ -15,12 +15,15 @@ BENCHES = {
     "logic": {
         "source": Path("tb/thule_null_cal_tb.sv"),
         "figures": ["calibrations", "code_failures", "enable_edge_failures",
-                    "cmp_en_high_changes", "done_timing_failures", "failures"],
+                    "cmp_en_high_changes", "done_timing_failures", "track_cases",
+                    "track_failures", "track_enable_failures", "step_failures",
+                    "failures"],
         "must_be_zero": [],
     },
     "reset": {
         "source": Path("tb/thule_null_cal_reset_tb.sv"),
-        "figures": ["unknown_outputs", "unknown_registers", "done_timing_failures"],
+        "figures": ["releases", "unknown_outputs", "unknown_registers",
+                    "done_timing_failures"],
         "must_be_zero": ["unknown_registers", "done_timing_failures"],
     },
 }

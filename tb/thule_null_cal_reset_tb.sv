@@ -26,6 +26,7 @@ module thule_null_cal_reset_tb;
   logic       rst_n;
   logic       en;
   logic       cmp;
+  logic       track;
   logic [6:0] code;
   logic       cmp_en;
   logic       done;
@@ -35,6 +36,7 @@ module thule_null_cal_reset_tb;
     .rst_n  (rst_n),
     .en     (en),
     .cmp    (cmp),
+    .track  (track),
     .code   (code),
     .cmp_en (cmp_en),
     .done   (done)
@@ -75,7 +77,8 @@ module thule_null_cal_reset_tb;
   endfunction
 
   function automatic bit registers_unknown();
-    return ^{dut.sync, dut.count, dut.position, dut.code, dut.done, dut.cmp_en} === 1'bx;
+    return ^{dut.sync, dut.count, dut.position, dut.code, dut.done, dut.cmp_en,
+             dut.track_sync, dut.phase, dut.vote} === 1'bx;
   endfunction
 
   always @(code or cmp_en or done)
@@ -85,7 +88,8 @@ module thule_null_cal_reset_tb;
                cmp_en, done);
     end
 
-  always @(dut.sync or dut.count or dut.position or dut.code or dut.done or dut.cmp_en)
+  always @(dut.sync or dut.count or dut.position or dut.code or dut.done or dut.cmp_en
+           or dut.track_sync or dut.phase or dut.vote)
     if (armed && registers_unknown()) begin
       unknown_registers++;
       $display("%0.1f ns: unknown register", $realtime);
@@ -126,9 +130,12 @@ module thule_null_cal_reset_tb;
   always @(posedge done)
     if (done_edge < 0) done_edge = released_edges;
 
+  int releases;
+
   task automatic finish_calibration(input string order);
     while (released_edges < SyncEdges + DoneClocks + MarginClocks) @(posedge clk);
     #1;
+    releases++;
     if (done_edge < 0 || done !== 1'b1) begin
       done_timing_failures++;
       $display("%s: done never rose", order);
@@ -148,8 +155,33 @@ module thule_null_cal_reset_tb;
     #(offset);
   endtask
 
-  // rst_n and en stay unknown for the first clocks. Reset is asserted 15 ns
-  // before a rising edge, and the checks start from that edge.
+  // Each order of release, with track low and with track high. With track
+  // high the loop runs on after done, and the next reset is asserted in a
+  // low phase of clk, because it clears cmp_en at once.
+  task automatic release_both(input logic level);
+    track = level;
+    at_phase(2, 40.0);
+    en = 1'b1;
+    at_phase(2, 170.0);
+    rst_n = 1'b1;
+    finish_calibration(level ? "en first, track high" : "en first, track low");
+
+    at_phase(1, 190.0);
+    rst_n = 1'b0;
+    en    = 1'b0;
+    at_phase(3, 215.0);
+    rst_n = 1'b1;
+    at_phase(3, 60.0);
+    en = 1'b1;
+    finish_calibration(level ? "rst_n first, track high" : "rst_n first, track low");
+
+    at_phase(1, 190.0);
+    rst_n = 1'b0;
+    en    = 1'b0;
+  endtask
+
+  // rst_n, en and track stay unknown for the first clocks. Reset is asserted
+  // 15 ns before a rising edge, and the checks start from that edge.
   initial begin
     #(2.0 * Period + 110.0);
     rst_n = 1'b0;
@@ -157,21 +189,10 @@ module thule_null_cal_reset_tb;
     @(posedge clk);
     armed = 1'b1;
 
-    at_phase(2, 40.0);
-    en = 1'b1;
-    at_phase(2, 170.0);
-    rst_n = 1'b1;
-    finish_calibration("en first");
+    release_both(1'b0);
+    release_both(1'b1);
 
-    at_phase(1, 90.0);
-    rst_n = 1'b0;
-    en    = 1'b0;
-    at_phase(3, 215.0);
-    rst_n = 1'b1;
-    at_phase(3, 60.0);
-    en = 1'b1;
-    finish_calibration("rst_n first");
-
+    $display("releases = %0d", releases);
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("unknown_registers = %0d", unknown_registers);
     $display("done_timing_failures = %0d", done_timing_failures);

@@ -12,6 +12,7 @@ module thule_null_cal_tb;
   localparam int  DoneClocks    = 60;
   localparam int  Decisions     = 7;
   localparam int  MarginClocks  = 8;
+  localparam int  TrackPeriod   = 8;
 
   // --------------------------------------------------------------------------
   // Device under test
@@ -21,6 +22,7 @@ module thule_null_cal_tb;
   logic       rst_n;
   logic       en;
   logic       cmp;
+  logic       track = 1'b0;
   logic [6:0] code;
   logic       cmp_en;
   logic       done;
@@ -30,6 +32,7 @@ module thule_null_cal_tb;
     .rst_n  (rst_n),
     .en     (en),
     .cmp    (cmp),
+    .track  (track),
     .code   (code),
     .cmp_en (cmp_en),
     .done   (done)
@@ -49,6 +52,22 @@ module thule_null_cal_tb;
   int  case_sign [$];
   int  case_magnitude [$];
 
+  // Tracking cases, and the code changes after done that the model gives
+  // for each: the edge (0 is the one on which done rises) and signed code.
+  // Icarus has no unpacked structs, so each field has its own queue.
+  real track_iin [$];
+  real track_slope [$];
+  int  track_edges [$];
+  int  track_low_edge [$];
+  int  track_low_edges [$];
+  int  track_en_drop [$];
+  int  track_sign [$];
+  int  track_magnitude [$];
+  int  track_first_step [$];
+  int  track_steps [$];
+  int  step_edge [$];
+  int  step_code [$];
+
   task automatic read_cases(input string path);
     string line;
     string keyword;
@@ -59,6 +78,13 @@ module thule_null_cal_tb;
     int    index;
     int    sign;
     int    magnitude;
+    int    step_at;
+    int    signed_code;
+    real   slope_value;
+    int    edges;
+    int    low_edge;
+    int    low_edges;
+    int    en_drop;
     bit    have_zt;
     bit    have_offset;
     bit    have_comparator_offset;
@@ -108,6 +134,35 @@ module thule_null_cal_tb;
         case_sign.push_back(sign);
         case_magnitude.push_back(magnitude);
 
+      end else if (keyword == "track") begin
+        if ($sscanf(line, "%s %f %f %d %d %d %d %d %d %s", keyword, value, slope_value,
+                    edges, low_edge, low_edges, en_drop, sign, magnitude, extra) != 9)
+          $fatal(1, "%s line %0d: a track case needs eight values", path, line_number);
+        if (sign < 0 || sign > 1 || magnitude < 0 || magnitude > 63 || edges < 1
+            || low_edges < 0 || low_edge < -1 || en_drop < -1 || en_drop >= edges)
+          $fatal(1, "%s line %0d: track case value out of range", path, line_number);
+        track_iin.push_back(value);
+        track_slope.push_back(slope_value);
+        track_edges.push_back(edges);
+        track_low_edge.push_back(low_edge);
+        track_low_edges.push_back(low_edges);
+        track_en_drop.push_back(en_drop);
+        track_sign.push_back(sign);
+        track_magnitude.push_back(magnitude);
+        track_first_step.push_back(step_edge.size());
+        track_steps.push_back(0);
+
+      end else if (keyword == "step") begin
+        if ($sscanf(line, "%s %d %d %s", keyword, step_at, signed_code, extra) != 3)
+          $fatal(1, "%s line %0d: a step needs an edge and a signed code", path, line_number);
+        if (track_steps.size() == 0)
+          $fatal(1, "%s line %0d: a step before any track case", path, line_number);
+        if (signed_code < -63 || signed_code > 63 || step_at < 0)
+          $fatal(1, "%s line %0d: step out of range", path, line_number);
+        step_edge.push_back(step_at);
+        step_code.push_back(signed_code);
+        track_steps[track_steps.size() - 1]++;
+
       end else begin
         $fatal(1, "%s line %0d: cannot parse '%s'", path, line_number, keyword);
       end
@@ -119,13 +174,22 @@ module thule_null_cal_tb;
     foreach (have_bit[k])
       if (!have_bit[k]) $fatal(1, "%s: bit %0d is missing", path, k);
     if (case_current.size() == 0) $fatal(1, "%s: no case", path);
+    if (track_iin.size() == 0) $fatal(1, "%s: no track case", path);
   endtask
 
   // --------------------------------------------------------------------------
   // Comparator model
   // --------------------------------------------------------------------------
 
+  // The leakage ramps at slope (A/s) from the edge on which done rises.
   real iin;
+  real slope;
+  real done_time;
+
+  function automatic real leakage();
+    if (slope == 0.0 || done !== 1'b1) return iin;
+    return iin + slope * ($realtime - done_time) * 1.0e-9;
+  endfunction
 
   function automatic logic decide(input logic [6:0] trim);
     real dac;
@@ -135,7 +199,7 @@ module thule_null_cal_tb;
     dac = 0.0;
     for (int k = 0; k < 6; k++)
       if (trim[k]) dac += bit_current[k];
-    vout = zt * (iin - (trim[6] ? dac : -dac)) + output_offset;
+    vout = zt * (leakage() - (trim[6] ? dac : -dac)) + output_offset;
     return vout - comparator_offset > 0.0;
   endfunction
 
@@ -162,13 +226,70 @@ module thule_null_cal_tb;
     done_edge      = -1;
   end
 
+  // Search decisions are counted up to done; after done the comparator may
+  // only be clocked while track is high, which the next block checks.
   always @(posedge clk) begin
     if (reset_n === 1'b1) released_edges++;
-    if (cmp_en === 1'b1)  enable_edges++;
+    if (cmp_en === 1'b1 && done !== 1'b1) enable_edges++;
   end
 
   always @(posedge done)
-    if (done_edge < 0) done_edge = released_edges;
+    if (done_edge < 0) begin
+      done_edge = released_edges;
+      done_time = $realtime;
+    end
+
+  // track passes two flops, so cmp_en may be high on an edge after done only
+  // if track was high on the edge two before it. Every change of the code
+  // after done comes on a rising edge and moves the signed code by one.
+  int  edges_after_done;
+  bit  track_sampled [2];
+  int  track_enable_failures;
+  int  step_failures;
+  int  seen_edge [$];
+  int  seen_code [$];
+
+  function automatic int signed_value(input logic [6:0] value);
+    return value[6] ? int'(value[5:0]) : -int'(value[5:0]);
+  endfunction
+
+  always @(negedge reset_n) begin
+    edges_after_done = -1;
+    seen_edge.delete();
+    seen_code.delete();
+  end
+
+  always @(posedge clk) begin
+    if (done === 1'b1 && reset_n === 1'b1) begin
+      edges_after_done++;
+      if (cmp_en === 1'b1 && track_sampled[1] !== 1'b1) begin
+        track_enable_failures++;
+        $display("%0.1f ns: cmp_en high with track low two edges before", $realtime);
+      end
+    end else if (done === 1'b0) begin
+      edges_after_done = -1;
+    end
+    track_sampled[1] = track_sampled[0];
+    track_sampled[0] = track;
+  end
+
+  always @(posedge done) edges_after_done = 0;
+
+  logic [6:0] code_before;
+
+  always @(code) begin
+    if (done === 1'b1 && reset_n === 1'b1 && code_before !== 7'bx) begin
+      if (clk !== 1'b1 || ^code === 1'bx
+          || (signed_value(code) - signed_value(code_before)) ** 2 != 1) begin
+        step_failures++;
+        $display("%0.1f ns: code %b after %b is not a step of one on a clock edge",
+                 $realtime, code, code_before);
+      end
+      seen_edge.push_back(edges_after_done);
+      seen_code.push_back(signed_value(code));
+    end
+    code_before = code;
+  end
 
   always @(cmp_en)
     if (clk === 1'b1) begin
@@ -193,17 +314,18 @@ module thule_null_cal_tb;
   endfunction
 
   task automatic finish_calibration(input int number, output logic [6:0] result);
+    finish_calibration_at(number, case_sign[number], case_magnitude[number], result);
+  endtask
+
+  task automatic finish_calibration_at(input int number, input int sign, input int magnitude,
+                                       output logic [6:0] result);
     logic [6:0] expected;
-    int         sign;
-    int         magnitude;
 
     while (released_edges < SyncEdges + DoneClocks + MarginClocks) @(posedge clk);
     #1;
 
     calibrations++;
     result    = code;
-    sign      = case_sign[number];
-    magnitude = case_magnitude[number];
     expected  = {sign[0], magnitude[5:0]};
 
     if (!same_code(result, expected)) begin
@@ -251,6 +373,7 @@ module thule_null_cal_tb;
     rst_n = 1'b0;
     en    = 1'b0;
     iin   = case_current[number];
+    slope = 0.0;
     at_phase(3, phase(number, 1));
   endtask
 
@@ -258,6 +381,7 @@ module thule_null_cal_tb;
     logic [6:0] first;
     logic [6:0] second;
 
+    track = 1'b0;
     assert_reset(number);
 
     case (number % 5)
@@ -317,6 +441,109 @@ module thule_null_cal_tb;
     endcase
   endtask
 
+  // --------------------------------------------------------------------------
+  // Tracking cases
+  // --------------------------------------------------------------------------
+
+  int track_runs;
+  int track_failures;
+
+  task automatic compare_steps(input int number, input int last);
+    int first;
+    int expected;
+
+    first    = track_first_step[number];
+    expected = 0;
+    for (int k = 0; k < track_steps[number]; k++)
+      if (step_edge[first + k] <= last) expected++;
+
+    if (seen_edge.size() != expected) begin
+      track_failures++;
+      $display("track case %0d: %0d code changes up to edge %0d, the model gives %0d", number,
+               seen_edge.size(), last, expected);
+      return;
+    end
+    foreach (seen_edge[k])
+      if (seen_edge[k] != step_edge[first + k] || seen_code[k] != step_code[first + k]) begin
+        track_failures++;
+        $display("track case %0d: change %0d to %0d on edge %0d, the model gives %0d on %0d",
+                 number, k, seen_code[k], seen_edge[k], step_code[first + k],
+                 step_edge[first + k]);
+        return;
+      end
+  endtask
+
+  // track is raised with the release, the search runs at iin, and the
+  // leakage ramps from done. track falls in the clock after edge low_edge
+  // and rises again low_edges clocks later; en falls in the low phase after
+  // edge en_drop, because the reset clears cmp_en at once.
+  task automatic run_track_case(input int number);
+    logic [6:0] first;
+    int         salt;
+    int         sign;
+    int         magnitude;
+
+    sign      = track_sign[number];
+    magnitude = track_magnitude[number];
+    salt      = 1000 + number;
+
+    // track falls first, so that the comparator of the case before is no
+    // longer clocked when the reset clears cmp_en.
+    at_phase(1, phase(salt, 0));
+    track = 1'b0;
+    at_phase(SyncEdges + 1, phase(salt, 4));
+    rst_n = 1'b0;
+    en    = 1'b0;
+    iin   = track_iin[number];
+    slope = track_slope[number];
+    at_phase(3, phase(salt, 1));
+    rst_n = 1'b1;
+    en    = 1'b1;
+    track = 1'b1;
+
+    while (done !== 1'b1 && released_edges < SyncEdges + DoneClocks + MarginClocks)
+      @(posedge clk);
+    track_runs++;
+    if (done !== 1'b1 || done_edge != SyncEdges + DoneClocks) begin
+      track_failures++;
+      $display("track case %0d: done did not rise on time", number);
+      return;
+    end
+    if (!same_code(code, {sign[0], magnitude[5:0]})) begin
+      track_failures++;
+      $display("track case %0d: search gave %b_%0d, expected %0d_%0d", number, code[6],
+               code[5:0], sign, magnitude);
+    end
+
+    while (edges_after_done < track_edges[number] - 1) begin
+      @(posedge clk);
+      #(phase(salt, 2));
+      if (edges_after_done == track_low_edge[number]) track = 1'b0;
+      if (edges_after_done == track_low_edge[number] + track_low_edges[number]) track = 1'b1;
+      if (edges_after_done == track_en_drop[number]) break;
+    end
+
+    if (track_en_drop[number] < 0) begin
+      compare_steps(number, track_edges[number] - 1);
+      return;
+    end
+
+    // en dropped while tracking clears the code and done at once; then a
+    // second search at the same leakage.
+    compare_steps(number, track_en_drop[number]);
+    if (phase(salt, 2) < Period / 2.0) #(Period / 2.0 + 5.0 - phase(salt, 2));
+    en = 1'b0;
+    #1;
+    if (code !== 7'd0 || done !== 1'b0 || cmp_en !== 1'b0) begin
+      track_failures++;
+      $display("track case %0d: en low left code %b done %b cmp_en %b", number, code, done,
+               cmp_en);
+    end
+    at_phase(2, phase(salt, 3));
+    en = 1'b1;
+    finish_calibration_at(number, sign, magnitude, first);
+  endtask
+
   initial begin
     string path;
     int    failures;
@@ -328,14 +555,20 @@ module thule_null_cal_tb;
     read_cases(path);
 
     foreach (case_current[number]) run_case(number);
+    foreach (track_iin[number]) run_track_case(number);
 
     failures = code_failures + enable_edge_failures + cmp_en_high_changes
-             + done_timing_failures;
+             + done_timing_failures + track_failures + track_enable_failures
+             + step_failures;
     $display("calibrations = %0d", calibrations);
     $display("code_failures = %0d", code_failures);
     $display("enable_edge_failures = %0d", enable_edge_failures);
     $display("cmp_en_high_changes = %0d", cmp_en_high_changes);
     $display("done_timing_failures = %0d", done_timing_failures);
+    $display("track_cases = %0d", track_runs);
+    $display("track_failures = %0d", track_failures);
+    $display("track_enable_failures = %0d", track_enable_failures);
+    $display("step_failures = %0d", step_failures);
     $display("failures = %0d", failures);
     $finish;
   end

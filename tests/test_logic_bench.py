@@ -31,8 +31,8 @@ def edited_cases(tmp_path, edit):
     return path
 
 
-def first_case(lines):
-    return next(index for index, line in enumerate(lines) if line.startswith("case"))
+def first_case(lines, keyword="case"):
+    return next(index for index, line in enumerate(lines) if line.startswith(keyword))
 
 
 # ----------------------------------------------------------------------------
@@ -44,10 +44,44 @@ def test_cases_from_the_equation_pass(tmp_path):
     assert result.returncode == 0, result.stderr
 
     found = figures(result.stdout)
-    cases = sum(line.startswith("case") for line in CASES.read_text().splitlines())
-    # Every fifth case calibrates twice, with en dropped after done.
-    assert found["calibrations"] == cases + cases // 5
+    lines = CASES.read_text().splitlines()
+    cases = sum(line.startswith("case") for line in lines)
+    tracks = [line.split() for line in lines if line.startswith("track")]
+    # Every fifth case calibrates twice, with en dropped after done, and so
+    # does each tracking case that drops en.
+    drops = sum(int(fields[6]) >= 0 for fields in tracks)
+    assert drops > 0
+    assert found["calibrations"] == cases + cases // 5 + drops
+    assert found["track_cases"] == len(tracks)
     assert found["failures"] == 0
+
+
+@pytest.mark.parametrize("field, change", [(2, 1), (1, 1)], ids=["code", "edge"])
+def test_wrong_step_in_a_tracking_case_is_one_failure(tmp_path, field, change):
+    def edit(lines):
+        index = first_case(lines, "step")
+        fields = lines[index].split()
+        fields[field] = str(int(fields[field]) + change)
+        lines[index] = " ".join(fields)
+        return lines
+
+    result = run(tmp_path, "logic", edited_cases(tmp_path, edit))
+
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["track_failures"] == 1
+    assert found["failures"] == 1
+
+
+def test_missing_step_in_a_tracking_case_is_one_failure(tmp_path):
+    def edit(lines):
+        del lines[first_case(lines, "step")]
+        return lines
+
+    result = run(tmp_path, "logic", edited_cases(tmp_path, edit))
+
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["track_failures"] == 1
 
 
 def test_wrong_expected_magnitude_is_one_failure(tmp_path):
@@ -69,8 +103,9 @@ def test_reset_bench_is_clean(tmp_path):
     result = run(tmp_path, "reset")
 
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout) == {"unknown_outputs": 0, "unknown_registers": 0,
-                                      "done_timing_failures": 0}
+    # Two orders of release, each with track low and with track high
+    assert figures(result.stdout) == {"releases": 4, "unknown_outputs": 0,
+                                      "unknown_registers": 0, "done_timing_failures": 0}
 
 
 # ----------------------------------------------------------------------------
@@ -86,7 +121,9 @@ def test_missing_case_file_fails(tmp_path):
 
 @pytest.mark.parametrize("line", ["case 1.2e-06 1", "case 1.2e-06 1 4 7", "case 1.2e-06 one 4",
                                   "case 1.2e-06 2 4", "case 1.2e-06 1 64", "gain 3",
-                                  "bit 6 1e-6", "zt"])
+                                  "bit 6 1e-6", "zt", "track 1e-06 0 100 -1 0 -1 1",
+                                  "track 1e-06 0 100 -1 0 -1 2 4", "track 1e-06 0 100 -1 0 100 1 4",
+                                  "step 10", "step 10 64"])
 def test_garbled_line_fails(tmp_path, line):
     result = run(tmp_path, "logic", edited_cases(tmp_path, lambda lines: lines + [line]))
 
@@ -94,7 +131,17 @@ def test_garbled_line_fails(tmp_path, line):
     assert "failures" not in result.stdout
 
 
-@pytest.mark.parametrize("dropped", ["case", "bit 3", "zt"])
+def test_step_before_any_tracking_case_fails(tmp_path):
+    def edit(lines):
+        return lines[:first_case(lines, "track")] + ["step 10 1"] + lines[first_case(lines, "track"):]
+
+    result = run(tmp_path, "logic", edited_cases(tmp_path, edit))
+
+    assert result.returncode != 0
+    assert "failures" not in result.stdout
+
+
+@pytest.mark.parametrize("dropped", ["case", "track", "bit 3", "zt"])
 def test_incomplete_case_file_fails(tmp_path, dropped):
     def edit(lines):
         return [line for line in lines if not line.startswith(dropped)]

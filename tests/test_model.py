@@ -236,6 +236,132 @@ def test_cases_sit_a_third_of_an_lsb_from_boundaries():
 
 
 # ----------------------------------------------------------------------------
+# Tracking loop
+# ----------------------------------------------------------------------------
+
+def code_changes(signs, magnitudes, start):
+    """(edge, signed code) at each change of the code of the first part."""
+    codes = sar.signed_code(signs[:, 0], magnitudes[:, 0])
+    changes, previous = [], start
+    for edge, code in enumerate(codes):
+        if code != previous:
+            changes.append((edge, int(code)))
+            previous = code
+    return changes
+
+
+def held(iin):
+    return sar.ramp(iin, 0.0)
+
+
+def track_high(edges):
+    return np.ones(edges, dtype=int)
+
+
+def test_track_steps_by_one_every_two_decisions():
+    signs, magnitudes = sar.track(ideal(), 1, 0, held(10.1e-6), track_high(10 + 16 * 39 + 1))
+    assert code_changes(signs, magnitudes, 0) == [(10 + 16 * step, step + 1) for step in range(40)]
+
+
+@pytest.mark.parametrize("sign, iin, codes", [(1, 25e-6, [61, 62, 63]), (0, -25e-6, [-61, -62, -63])])
+def test_track_holds_at_full_scale(sign, iin, codes):
+    signs, magnitudes = sar.track(ideal(), sign, 60, held(iin), track_high(200))
+    changes = code_changes(signs, magnitudes, sar.signed_code(sign, 60))
+    assert changes == list(zip([10, 26, 42], codes))
+    assert np.all(magnitudes <= 63)
+
+
+@pytest.mark.parametrize("sign, iin, states", [
+    (0, 0.6e-6, [(0, 2), (0, 1), (0, 0), (1, 1), (1, 2), (1, 3)]),
+    (1, -0.6e-6, [(1, 2), (1, 1), (1, 0), (0, 1), (0, 2), (0, 3)]),
+])
+def test_track_crosses_zero_keeping_the_sign_at_zero(sign, iin, states):
+    signs, magnitudes = sar.track(ideal(), sign, 3, held(iin), track_high(100))
+    edges = [10 + 16 * step for step in range(len(states))]
+    assert [(signs[edge, 0], magnitudes[edge, 0]) for edge in edges] == states
+    assert len(code_changes(signs, magnitudes, sar.signed_code(sign, 3))) == len(states)
+
+
+def test_track_low_never_steps():
+    signs, magnitudes = sar.track(ideal(), 1, 0, held(10e-6), np.zeros(200, dtype=int))
+    assert not np.any(magnitudes)
+
+
+def test_track_low_clears_the_first_vote():
+    level = track_high(40)
+    level[3:6] = 0
+    signs, magnitudes = sar.track(ideal(), 1, 0, held(10e-6), level)
+    # The vote read on edge 2 is lost, so the next two reads (9 and 17) are needed.
+    assert code_changes(signs, magnitudes, 0) == [(17, 1), (33, 2)]
+
+
+def test_track_clocks_on_edge_1_and_reads_on_edge_2():
+    # The leakage asks for a step up only on edges 1, 9, 17 ...
+    def leakage(edge):
+        return 10e-6 if edge % sar.TRACK_PERIOD == 1 else -10e-6
+
+    signs, magnitudes = sar.track(ideal(), 1, 0, leakage, track_high(30))
+    assert code_changes(signs, magnitudes, 0) == [(10, 1), (26, 2)]
+
+
+# ----------------------------------------------------------------------------
+# Tracking forecast
+# ----------------------------------------------------------------------------
+
+SLEW = LSB / (16 * sar.CLOCK_PERIOD)
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_slow_ramp_stays_within_the_limit(direction):
+    start, end = forecast.RAMP_SPAN[::direction]
+    outputs = forecast.ramp_outputs(ideal(), direction * SLEW / 3, start, end)
+    assert np.max(np.abs(outputs)) <= forecast.LIMIT
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_fast_ramp_leaves_the_limit(direction):
+    start, end = forecast.RAMP_SPAN[::direction]
+    assert forecast.ramp_share(ideal(), direction * 1.6 * SLEW, start, end) == 0.0
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_bisection_lands_near_the_slew_of_an_ideal_part(direction):
+    # Past the slew the lag grows until the end of the ramp, which allows
+    # LIMIT out of zt x span.
+    span = forecast.RAMP_SPAN[1] - forecast.RAMP_SPAN[0]
+    steepest = direction * forecast.steepest_ramp(ideal(), direction)
+    assert forecast.loop_slew(ideal()) == pytest.approx(SLEW)
+    assert SLEW <= steepest <= SLEW / (1 - forecast.LIMIT / (20e3 * span))
+
+
+@pytest.mark.parametrize("iin, least", [(5.3e-6, 21), (-5.3e-6, -22), (1.3e-6, 5)])
+def test_ideal_part_dithers_between_adjacent_codes(iin, least):
+    dither = forecast.held_dither(ideal(), iin)
+    assert (dither["least"][0], dither["greatest"][0]) == (least, least + 1)
+    assert dither["change_rate"][0] == pytest.approx(1 / (16 * sar.CLOCK_PERIOD))
+    assert dither["peak_to_peak"][0] == pytest.approx(20e3 * LSB)
+
+
+def test_track_forecast_on_nearly_ideal_parts():
+    rng = np.random.default_rng(5)
+    spreads = {
+        "ota_offset": rng.normal(0.0, 1e-6, 20),
+        "cmp_offset": rng.normal(0.0, 1e-6, 20),
+        "bit_current": ideal().bit_current * (1 + rng.normal(0.0, 1e-4, (20, 1))),
+    }
+    figures = forecast.track_forecast(ideal(), spreads, parts=40)
+    assert figures["ramp_rising_na_us"] == pytest.approx(-figures["ramp_falling_na_us"], rel=0.02)
+    assert 1e3 * SLEW <= figures["ramp_rising_na_us"] <= 1.07e3 * SLEW
+    assert figures["dither_p5p3ua_nominal_codes"] == "21/22"
+    assert figures["dither_m10ua_fundamental_khz_median"] == pytest.approx(125.0)
+    assert figures["dither_p5p3ua_pp_mv_median"] == pytest.approx(5.0, rel=1e-3)
+
+
+def test_current_labels():
+    assert [forecast.current_label(iin) for iin in (0.0, 5.3e-6, -10e-6)] == ["0ua", "p5p3ua", "m10ua"]
+
+
+# ----------------------------------------------------------------------------
 # Bench helpers
 # ----------------------------------------------------------------------------
 

@@ -203,6 +203,79 @@ def logic_cases(nominal):
     return currents, sign, magnitude
 
 
+# Tracking cases: slopes in A/s, ramps from the far side of zero so that each
+# crosses it, run on until the code has sat at full scale for 8 decisions.
+TRACK_SLOPES = [10e-3, 40e-3, 100e-3]
+TRACK_START = 3e-6
+TRACK_DRIFTS = [2e-3, -2e-3]
+TRACK_DRIFT_EDGES = 4000
+TRACK_TOGGLE_LENGTHS = [1, 3, 9]
+TRACK_TOGGLE_FROM = 24
+TRACK_TOGGLE_EDGES = 160
+TRACK_HELD = [0.0, 5.3e-6, -5.3e-6]
+TRACK_HELD_EDGES = 400
+
+
+def track_case(nominal, iin, slope, edges, low_edge=-1, low_edges=0, en_drop=-1):
+    """One tracking case: the search at iin, then the loop with track high
+    except the low_edges edges after low_edge, the leakage ramping from done.
+    The code changes are listed up to en_drop, when the bench drops en."""
+    sign, magnitude = sar.search(nominal, iin)
+    level = np.ones(edges, dtype=int)
+    if low_edge >= 0:
+        level[low_edge + 1:low_edge + 1 + low_edges] = 0
+    signs, magnitudes = sar.track(nominal, sign, magnitude, sar.ramp(iin, slope), level)
+    codes = sar.signed_code(signs[:, 0], magnitudes[:, 0])
+    last = edges if en_drop < 0 else en_drop + 1
+    previous = int(sar.signed_code(sign, magnitude)[0])
+    steps = []
+    for edge in range(last):
+        if codes[edge] != previous:
+            steps.append((edge, int(codes[edge])))
+            previous = int(codes[edge])
+    return {"iin": iin, "slope": slope, "edges": edges, "low_edge": low_edge,
+            "low_edges": low_edges, "en_drop": en_drop, "sign": int(sign[0]),
+            "magnitude": int(magnitude[0]), "steps": steps}
+
+
+def saturation_edges(nominal, iin, slope):
+    """Edges from done until the loop has held full scale for 8 decisions."""
+    edges = 256
+    while edges < 200_000:
+        case = track_case(nominal, iin, slope, edges)
+        if case["steps"] and abs(case["steps"][-1][1]) == sar.FULL_MAGNITUDE:
+            held = edges - 1 - case["steps"][-1][0]
+            if held >= 8 * sar.TRACK_PERIOD:
+                return edges
+        edges *= 2
+    raise ForecastError(f"a ramp of {slope} A/s from {iin} A never reaches full scale")
+
+
+def logic_track_cases(nominal):
+    """Ramps of both signs across zero to full scale, slow drifts about zero,
+    track dropped at every phase of the 8-clock cycle for 1, 3 and 9 edges,
+    and en dropped at every phase, each with the model's code changes."""
+    cases = []
+    for slope in TRACK_SLOPES:
+        for direction in (1, -1):
+            iin = -direction * TRACK_START
+            edges = saturation_edges(nominal, iin, direction * slope)
+            cases.append(track_case(nominal, iin, direction * slope, edges))
+    for slope in TRACK_DRIFTS:
+        cases.append(track_case(nominal, 0.0, slope, TRACK_DRIFT_EDGES))
+    for length in TRACK_TOGGLE_LENGTHS:
+        for phase in range(sar.TRACK_PERIOD):
+            cases.append(track_case(nominal, 2e-6, TRACK_SLOPES[-1], TRACK_TOGGLE_EDGES,
+                                    low_edge=TRACK_TOGGLE_FROM + phase, low_edges=length))
+    for phase in range(sar.TRACK_PERIOD):
+        iin = TRACK_HELD[1 + phase % 2]
+        cases.append(track_case(nominal, iin, 0.0, TRACK_TOGGLE_EDGES,
+                                en_drop=TRACK_TOGGLE_FROM + phase))
+    for iin in TRACK_HELD:
+        cases.append(track_case(nominal, iin, 0.0, TRACK_HELD_EDGES))
+    return cases
+
+
 def write_cases(path, nominal, source):
     currents, signs, magnitudes = logic_cases(nominal)
     lines = [
@@ -212,11 +285,159 @@ def write_cases(path, nominal, source):
         f"offset      {nominal.offset_gain * nominal.ota_offset:.6e}",
         f"cmp_offset  {nominal.cmp_offset:.6e}",
         *(f"bit {bit}  {current:.6e}" for bit, current in enumerate(nominal.bit_current)),
+        "# case  iin (A)  sign  magnitude",
         *(f"case  {current: .6e}  {sign}  {magnitude}"
           for current, sign, magnitude in zip(currents, signs, magnitudes)),
+        "# track  iin (A)  slope (A/s)  edges  low_edge  low_edges  en_drop  sign  magnitude",
+        "# step   edge  signed code, each change of the code after done (edge 0)",
     ]
+    tracks = logic_track_cases(nominal)
+    for case in tracks:
+        lines.append(f"track  {case['iin']: .6e}  {case['slope']: .6e}  {case['edges']}  "
+                     f"{case['low_edge']}  {case['low_edges']}  {case['en_drop']}  "
+                     f"{case['sign']}  {case['magnitude']}")
+        lines += [f"step   {edge}  {code}" for edge, code in case["steps"]]
     Path(path).write_text("\n".join(lines) + "\n")
-    return len(currents)
+    return len(currents), len(tracks)
+
+
+# ----------------------------------------------------------------------------
+# Tracking loop under mismatch and noise
+# ----------------------------------------------------------------------------
+
+TRACK_PARTS = 2000
+RAMP_SPAN = (-10e-6, 10e-6)
+RAMP_SHARE = 0.99
+RAMP_STEPS = 12
+HELD_CURRENTS = [0.0, 5.3e-6, -5.3e-6, 10e-6, -10e-6]
+DITHER_SETTLE = 256
+DITHER_EDGES = 2048
+
+
+def loop_slew(parameters):
+    """Steepest ramp that each part follows, one mean step of its DAC every
+    two decisions, A/s."""
+    step = np.sum(parameters.bit_current, axis=-1) / sar.FULL_MAGNITUDE
+    return step / (2 * sar.TRACK_PERIOD * sar.CLOCK_PERIOD)
+
+
+def ramp_outputs(parameters, slope, start, end, rng=None):
+    """Output of every part at every edge of a ramp from start to end (A),
+    with the code that the search finds at start."""
+    edges = int(np.ceil((end - start) / (slope * sar.CLOCK_PERIOD))) + 1
+    sign, magnitude = sar.search(parameters, np.full(parameters.bit_current.shape[:-1], start), rng)
+    leakage = sar.ramp(start, slope)
+    signs, magnitudes = sar.track(parameters, sign, magnitude, leakage, np.ones(edges, dtype=int), rng=rng)
+    return sar.edge_outputs(parameters, leakage(np.arange(edges)), signs, magnitudes)
+
+
+def ramp_share(parameters, slope, start, end, rng=None):
+    """Share of parts whose output stays within LIMIT on every edge."""
+    outputs = ramp_outputs(parameters, slope, start, end, rng)
+    return float(np.mean(np.all(np.abs(outputs) <= LIMIT, axis=0)))
+
+
+def steepest_ramp(parameters, direction, noise_seed=None, steps=RAMP_STEPS, share=RAMP_SHARE):
+    """Steepest slope (A/s, of the sign of direction) across RAMP_SPAN that
+    share of the parts follow, by bisection between a quarter and twice the
+    loop's slew.
+
+    Every trial slope draws the same noise from noise_seed, so that the share
+    changes with the slope alone. With noise_seed None the comparator is
+    noiseless.
+    """
+    start, end = RAMP_SPAN if direction > 0 else RAMP_SPAN[::-1]
+    slew = float(np.median(loop_slew(parameters)))
+
+    def passes(slope):
+        rng = None if noise_seed is None else np.random.default_rng(noise_seed)
+        return ramp_share(parameters, direction * slope, start, end, rng) >= share
+
+    low, high = slew / 4, 2 * slew
+    if not passes(low):
+        raise ForecastError(f"fewer than {100 * share:g}% of parts follow {1e3 * low:.4g} nA/us")
+    if passes(high):
+        raise ForecastError(f"{100 * share:g}% of parts follow {1e3 * high:.4g} nA/us")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if passes(middle):
+            low = middle
+        else:
+            high = middle
+    return direction * low
+
+
+def held_dither(parameters, iin, rng=None, settle=DITHER_SETTLE, edges=DITHER_EDGES):
+    """Least and greatest code, output peak-to-peak (V) and code changes a
+    second of every part with the leakage held at iin, over the edges after
+    settle."""
+    sign, magnitude = sar.search(parameters, np.full(parameters.bit_current.shape[:-1], iin), rng)
+    level = np.ones(settle + edges + 1, dtype=int)
+    signs, magnitudes = sar.track(parameters, sign, magnitude, sar.ramp(iin, 0.0), level, rng=rng)
+    signs, magnitudes = signs[settle:], magnitudes[settle:]
+
+    codes = sar.signed_code(signs, magnitudes)
+    outputs = sar.edge_outputs(parameters, np.full(len(codes), iin), signs, magnitudes)
+    changes = np.sum(np.diff(codes, axis=0) != 0, axis=0)
+    return {
+        "least": codes.min(axis=0),
+        "greatest": codes.max(axis=0),
+        "peak_to_peak": outputs.max(axis=0) - outputs.min(axis=0),
+        "change_rate": changes / (edges * sar.CLOCK_PERIOD),
+    }
+
+
+def current_label(iin):
+    """-5.3e-6 as m5p3ua, for figure names."""
+    text = f"{abs(iin) * 1e6:g}".replace(".", "p")
+    return ("m" if iin < 0 else "p" if iin > 0 else "") + text + "ua"
+
+
+def track_forecast(nominal, spreads, parts=TRACK_PARTS, seed=SEED):
+    """Steepest ramp of each sign and dither at held leakages over drawn
+    parts, with the comparator noise on every decision."""
+    rng = np.random.default_rng(seed)
+    drawn = sar.drawn_parameters(nominal, sar.draw_parts(spreads, parts, rng))
+    noise_seed = int(rng.integers(2**63))
+
+    figures = {
+        "track_parts": parts,
+        "seed": seed,
+        "loop_slew_na_us": 1e3 * float(loop_slew(nominal)),
+        "loop_slew_na_us_p1": 1e3 * float(np.percentile(loop_slew(drawn), 1)),
+        "loop_slew_na_us_median": 1e3 * float(np.median(loop_slew(drawn))),
+        "loop_slew_na_us_p99": 1e3 * float(np.percentile(loop_slew(drawn), 99)),
+        "ramp_limit_mv": 1e3 * LIMIT,
+        "ramp_span_ua": 1e6 * (RAMP_SPAN[1] - RAMP_SPAN[0]),
+        "ramp_share_pct": 100 * RAMP_SHARE,
+        "ramp_bisection_steps": RAMP_STEPS,
+        "ramp_rising_na_us": 1e3 * steepest_ramp(drawn, 1, noise_seed),
+        "ramp_falling_na_us": 1e3 * steepest_ramp(drawn, -1, noise_seed),
+        "dither_settle_edges": DITHER_SETTLE,
+        "dither_edges": DITHER_EDGES,
+    }
+
+    for iin in HELD_CURRENTS:
+        name = "dither_" + current_label(iin)
+        typical = held_dither(nominal, iin)
+        dither = held_dither(drawn, iin, rng)
+        two_codes = (dither["greatest"] - dither["least"] == 1) & (dither["change_rate"] > 0)
+        pp = 1e3 * dither["peak_to_peak"]
+        rate = 1e-3 * dither["change_rate"]
+        figures |= {
+            f"{name}_nominal_codes": f"{int(typical['least'][0])}/{int(typical['greatest'][0])}",
+            f"{name}_two_codes_pct": 100 * float(np.mean(two_codes)),
+            f"{name}_code_least": int(np.min(dither["least"])),
+            f"{name}_code_greatest": int(np.max(dither["greatest"])),
+            f"{name}_pp_mv_median": float(np.median(pp)),
+            f"{name}_pp_mv_p1": float(np.percentile(pp, 1)),
+            f"{name}_pp_mv_p99": float(np.percentile(pp, 99)),
+            f"{name}_change_rate_khz_median": float(np.median(rate)),
+            f"{name}_change_rate_khz_p1": float(np.percentile(rate, 1)),
+            f"{name}_change_rate_khz_p99": float(np.percentile(rate, 99)),
+            f"{name}_fundamental_khz_median": float(np.median(rate)) / 2,
+        }
+    return figures
 
 
 # ----------------------------------------------------------------------------
@@ -258,6 +479,7 @@ def main(argv=None):
     parser.add_argument("--noise-code", help="signoff sim run of noise_code at tt, magnitudes 0 and 40")
     parser.add_argument("--noise-record", help="tabulate this signoff sim run of noise_code at tt")
     parser.add_argument("--cases", help="write the logic bench's case file here")
+    parser.add_argument("--track", action="store_true", help="forecast the tracking loop's ramps and dither")
     parser.add_argument("--out", required=True, help="folder for the figures and records")
     arguments = parser.parse_args(argv)
 
@@ -276,8 +498,9 @@ def main(argv=None):
         nominal = read_parameters(arguments.parameters)
 
         if arguments.cases:
-            count = write_cases(arguments.cases, nominal, "the model bench at tt, no mismatch")
+            count, tracks = write_cases(arguments.cases, nominal, "the model bench at tt, no mismatch")
             print(f"cases = {count}")
+            print(f"track_cases = {tracks}")
             return 0
 
         if not (arguments.ota and arguments.cmp and arguments.dac):
@@ -287,6 +510,13 @@ def main(argv=None):
 
         if arguments.cal:
             return compare_cal(nominal, spreads, arguments.cal, out)
+
+        if arguments.track:
+            figures = track_forecast(nominal, spreads)
+            with open(out / "track_forecast.txt", "w") as report:
+                print_figures(figures, report)
+            print_figures(figures)
+            return 0
 
         input_noise = nominal.output_noise / nominal.zt
         figures = {

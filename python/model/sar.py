@@ -129,7 +129,14 @@ def trim_parts(nominal, parts, iin, rng, noisy=True):
     Every field of the drawn parameters holds one value a part, so the
     equations above take all parts at once.
     """
-    drawn = Parameters(
+    drawn = drawn_parameters(nominal, parts)
+    sign, magnitude = search(drawn, iin, rng if noisy else None)
+    return residual(drawn, iin, sign, magnitude), sign, magnitude
+
+
+def drawn_parameters(nominal, parts):
+    """Parameters of the drawn parts, with the nominal gain and noise."""
+    return Parameters(
         zt=nominal.zt,
         bit_current=parts["bit_current"],
         ota_offset=parts["ota_offset"],
@@ -137,5 +144,103 @@ def trim_parts(nominal, parts, iin, rng, noisy=True):
         output_noise=nominal.output_noise,
         noise_bandwidth=nominal.noise_bandwidth,
     )
-    sign, magnitude = search(drawn, iin, rng if noisy else None)
-    return residual(drawn, iin, sign, magnitude), sign, magnitude
+
+
+# ----------------------------------------------------------------------------
+# Tracking as thule_null_cal runs it after done
+# ----------------------------------------------------------------------------
+
+CLOCK_PERIOD = 250e-9
+TRACK_PERIOD = 8     # clocks a decision
+LAUNCH_PHASE = 0     # cmp_en rises on the falling edge in this phase
+READ_PHASE = 1       # the decision is read on the edge that ends this phase
+
+
+def step_code(sign, magnitude, step):
+    """The signed code moved by step (-1, 0 or +1), held at -63 and +63. A
+    code that reaches zero keeps its sign; one that leaves zero takes the
+    step's."""
+    code = np.clip(signed_code(sign, magnitude) + step, -FULL_MAGNITUDE, FULL_MAGNITUDE)
+    sign = np.where(code > 0, 1, np.where(code < 0, 0, sign))
+    return sign, np.abs(code)
+
+
+def ramp(iin, slope):
+    """Leakage at rising edge k after done: iin + slope x k x T (A, A/s)."""
+    return lambda edge: iin + slope * edge * CLOCK_PERIOD
+
+
+def track(parameters, sign, magnitude, iin, track_level, track_before=1, rng=None):
+    """Sign and magnitude after each rising edge of clk from done on.
+
+    Edge 0 is the edge on which done rises. iin(edge) gives the leakage when
+    the comparator is clocked on that edge; track_level[edge] is the level of
+    track that the edge samples, and track_before the level the edges before
+    done sampled. The loop runs register by register:
+
+      tracking  = done and the second synchronizer flop
+      phase     counts 0 to 7 while tracking and is 0 otherwise
+      cmp_en    rises on the falling edge while tracking in phase 0
+      cmp       is latched on the edge that cmp_en opens
+      vote      is read on the edge that ends phase 1: a second vote the same
+                way steps the code by one, and any second vote clears it
+
+    With rng None the comparator is noiseless; otherwise each decision takes
+    its own draw of the output noise that one decision sees.
+    """
+    sign = np.array(sign, dtype=int, ndmin=1)
+    magnitude = np.array(magnitude, dtype=int, ndmin=1)
+    sigma = parameters.comparator_noise if rng is not None else 0.0
+
+    sync = [track_before, track_before]
+    done = False
+    phase = 0
+    cmp_en = False
+    cmp = np.zeros(sign.shape, dtype=int)
+    vote = np.zeros(sign.shape, dtype=int)
+    signs, magnitudes = [], []
+
+    for edge, level in enumerate(track_level):
+        tracking = done and bool(sync[1])
+
+        # The comparator, clocked on this edge, answers after it.
+        latched = cmp
+        if cmp_en:
+            vn = rng.normal(0.0, sigma, sign.shape) if rng is not None else 0.0
+            latched = decide(parameters, output_voltage(parameters, iin(edge), sign, magnitude), vn)
+
+        # Registers take the values from before the edge.
+        if tracking and phase == READ_PHASE:
+            ballot = 2 * cmp - 1
+            step = np.where(vote == ballot, ballot, 0)
+            vote = np.where(vote == 0, ballot, 0)
+            sign, magnitude = step_code(sign, magnitude, step)
+        elif not tracking:
+            vote = np.zeros_like(vote)
+        phase = (phase + 1) % TRACK_PERIOD if tracking else 0
+        sync = [level, sync[0]]
+        done = True
+        cmp = latched
+
+        # Falling edge
+        cmp_en = bool(sync[1]) and phase == LAUNCH_PHASE
+
+        signs.append(sign)
+        magnitudes.append(magnitude)
+
+    return np.array(signs), np.array(magnitudes)
+
+
+def edge_outputs(parameters, iin, signs, magnitudes, block=256):
+    """Output at every edge of a track run, V, a row an edge. iin holds the
+    leakage at each edge.
+
+    The bit sums take six values a part and edge, so they are formed a block
+    of edges at a time to keep long runs of many parts in memory.
+    """
+    iin = np.asarray(iin, dtype=float)
+    outputs = np.empty(np.shape(signs))
+    for first in range(0, len(outputs), block):
+        rows = slice(first, first + block)
+        outputs[rows] = output_voltage(parameters, iin[rows, None], signs[rows], magnitudes[rows])
+    return outputs
