@@ -56,12 +56,16 @@ def test_cases_from_the_equation_pass(tmp_path):
     assert found["failures"] == 0
 
 
-@pytest.mark.parametrize("field, change", [(2, 1), (1, 1)], ids=["code", "edge"])
-def test_wrong_step_in_a_tracking_case_is_one_failure(tmp_path, field, change):
+@pytest.mark.parametrize("keyword, field, figure", [
+    ("case", 3, "code_failures"),
+    ("step", 2, "track_failures"),
+    ("step", 1, "track_failures"),
+], ids=["magnitude", "step code", "step edge"])
+def test_one_wrong_expectation_is_one_failure(tmp_path, keyword, field, figure):
     def edit(lines):
-        index = first_case(lines, "step")
+        index = first_case(lines, keyword)
         fields = lines[index].split()
-        fields[field] = str(int(fields[field]) + change)
+        fields[field] = str(int(fields[field]) - 1)
         lines[index] = " ".join(fields)
         return lines
 
@@ -69,7 +73,7 @@ def test_wrong_step_in_a_tracking_case_is_one_failure(tmp_path, field, change):
 
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
-    assert found["track_failures"] == 1
+    assert found[figure] == 1
     assert found["failures"] == 1
 
 
@@ -82,21 +86,6 @@ def test_missing_step_in_a_tracking_case_is_one_failure(tmp_path):
 
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["track_failures"] == 1
-
-
-def test_wrong_expected_magnitude_is_one_failure(tmp_path):
-    def edit(lines):
-        index = first_case(lines)
-        keyword, current, sign, magnitude = lines[index].split()
-        lines[index] = f"{keyword} {current} {sign} {(int(magnitude) + 1) % 64}"
-        return lines
-
-    result = run(tmp_path, "logic", edited_cases(tmp_path, edit))
-
-    assert result.returncode == 0, result.stderr
-    found = figures(result.stdout)
-    assert found["code_failures"] == 1
-    assert found["failures"] == 1
 
 
 def test_reset_bench_is_clean(tmp_path):
