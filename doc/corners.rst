@@ -16,6 +16,8 @@ passives against the transistors. They are declared in
 ``corners/crossed.toml``, which includes ``signoff/thule_null.toml``, so every
 cell, bench and row is the one that sign-off uses. ``make crossed`` runs each
 short bench once at each crossing without mismatch. It is not part of CI.
+The whole-circuit transients with the state machine (the cal, standby and
+track benches) and the model bench are not run at the crossings.
 
 The crossings are given in the table below.
 

@@ -159,6 +159,10 @@ and magnitude 40. The state machine ``thule_null_cal`` has the pins below.
    * - cmp
      - input
      - comparator decision
+   * - track
+     - input
+     - high after done lets the code follow the leakage, synchronized
+       through two flops (section 7.1)
    * - code[6:0]
      - output
      - DAC code, sign and magnitude
@@ -240,109 +244,109 @@ currents -10, 0 and +10 uA, and at tt also -3 and +5 uA.
      - -4.95 mV
      - tt, -3 uA
      - configured
-     - S7
+     - S8
    * - Output offset before trim (reported)
      - none
      - 219.1 mV
      - slow
      - configured
-     - S7
+     - S8
    * - Calibration done, from enable
      - at most 20 us
      - 16.0 us
      - every corner
      - configured
-     - S7
+     - S8
    * - Power after calibration, 1.8 V, 27 C
      - at most 3 mW
      - 1.16 mW
      - tt
      - configured
-     - S7
+     - S8
    * - Transimpedance, 10 kHz to 1.3 MHz, lowest
      - at least 84 dBOhm
      - 84.82 dBOhm
      - fast
      - configured
-     - S7
+     - S8
    * - Transimpedance, 10 kHz to 1.3 MHz, highest
      - at most 88 dBOhm
      - 86.81 dBOhm
      - slow
      - configured
-     - S7
+     - S8
    * - Input noise at 500 kHz, DAC at mid-code
      - at most 3 pA/rtHz
      - 2.28 pA/rtHz
      - fast
      - configured
-     - S7
+     - S8
    * - Phase margin, worse of both loops
      - at least 50 deg
      - 65.4 deg
      - fast
      - configured
-     - S7
+     - S8
    * - Supply gain at 1 MHz
      - at most -30 dB
      - -73.3 dB
      - slow
      - configured
-     - S7
+     - S8
    * - Supply gain at 1 MHz, 20 mismatch samples
      - at most -30 dB
      - -58.9 dB
      - tt
      - configured
-     - S7
+     - S8
    * - Supply gain at 1 MHz (stretch)
      - at most -40 dB
      - -73.3 dB
      - slow
      - configured
-     - S7
+     - S8
    * - THD, 1 Vpp at 200 kHz (stretch)
      - at most -50 dB
      - -98.6 dB
      - tt
      - configured
-     - S7
+     - S8
    * - Model code less transistor code
      - within +/-1 LSB
      - +1 LSB
      - tt, +10 uA
      - model and configured
-     - S7
+     - S8
    * - Logic bench failures
      - 0
      - 0
      - RTL
      - Icarus
-     - S7
+     - S8
    * - Unknown outputs after reset
      - 0
      - 0
      - RTL
      - Icarus
-     - S7
+     - S8
    * - Routing, antenna and DRC violations
      - 0
      - 0
      - routed
      - OpenROAD flow
-     - S7
+     - S8
    * - Setup slack, 5% derate
      - at least 0 ns
      - 116.8 ns
      - slow Liberty
      - routed, extracted RC
-     - S7
+     - S8
    * - Hold slack, 5% derate
      - at least 0 ns
-     - 0.107 ns
+     - 0.109 ns
      - fast Liberty
      - routed, extracted RC
-     - S7
+     - S8
    * - Core transimpedance, lowest
      - at least 84 dBOhm
      - 84.81 dBOhm
@@ -370,7 +374,7 @@ currents -10, 0 and +10 uA, and at tt also -3 and +5 uA.
 
 The setup and hold rows take in recovery and removal on the synchronized
 reset. Setup slack at the fast corner is 118.6 ns and hold slack at the slow
-corner 0.60 ns. The worst removal slack is 0.36 ns at the fast corner.
+corner 0.60 ns. The worst removal slack is 0.40 ns at the fast corner.
 
 At +10 uA the model ends on magnitude 40 and the transistors on 39. That test
 current lies 0.03 LSB from the boundary of magnitude 40, where the output is
@@ -391,7 +395,14 @@ review".
      - Worst
      - Corner
      - Source
-   * - Standby current into vdd, en low after a calibration
+   * - Tracking, signed code 12 us after done less the code at done,
+       +10 uA and a +1.5 uA step 1.2 us after done
+     - +2 to +3
+     - +3
+     - every corner
+     - configured
+   * - Standby current into vdd, en low after a calibration with the
+       tracking loop running
      - at most 1 uA (tt, slow), 5 uA (fast)
      - 0.61 uA
      - fast
@@ -504,7 +515,7 @@ review".
      - fast
      - configured
 
-All figures of this table are from run S7. The rows marked schematic read
+All figures of this table are from run S8. The rows marked schematic read
 device parameters by name and place a schematic copy of the block under
 another name (tia_dac_schematic for the DAC), because the extraction
 renumbers devices. With en low after a calibration the standby current is
@@ -648,6 +659,170 @@ taken at 6.5 us, and done rises at 17.0 us (16.0 us from enable) on sign 1
 and magnitude 39 with 4.88 mV left.
 
 .. image:: plots/calibration.png
+
+7.1 Tracking
+------------
+
+The carrier leakage changes while the reader runs, with the antenna's
+surroundings and the power amplifier's temperature. While track is high after
+done, ``thule_null_cal`` follows it with one comparator decision every 8
+clocks. cmp = 1 (outp above outm, so the DAC takes too little) is a vote up
+and cmp = 0 a vote down. Two votes the same way in a row step the signed code
+(2 x sign - 1) x magnitude by one towards the null, and the vote count
+returns to zero after a step, after two opposite votes and while track is
+low. The search and its timing are unchanged, and done stays high while the
+code tracks. The loop's timing is given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Quantity
+     - Value
+   * - Synchronizer of track
+     - two flops, cleared with the reset
+   * - First decision
+     - cmp_en high in the clock after tracking starts, decision read on
+       the next rising edge
+   * - Decision period
+     - 8 clocks (2 us)
+   * - Votes a step
+     - 2, the same way in a row
+   * - Step
+     - 1 LSB, 0.25 uA at the inputs, 4.99 mV at the output at tt
+   * - Fastest step rate
+     - one every 16 clocks (4 us)
+   * - Slew
+     - 62.5 nA/us at the inputs
+   * - Code range
+     - -63 to +63, held at either end
+
+cmp_en is launched on the falling edge of clk as in the search, and the
+decision is read on the rising edge after the one that clocks the
+comparator. A step from magnitude 0 takes the step's sign, and a step to
+magnitude 0 keeps the sign it had. en low resets the loop with the rest of
+the state machine, and done falls.
+
+The track bench runs the whole circuit with track high from the start and
++10 uA of leakage, whose residual after the search has the polarity of the
+leakage step, +1.5 uA 1.2 us after done. Its figure is the signed code 12 us
+after done less the code at done, which a loop that never steps, or steps the
+wrong way, prints as 0 or less. The results are given in the table below (run
+S8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Code at done
+     - +39
+     - +40
+     - +39
+   * - Residual at done, 0.2 to 1.2 us
+     - 4.88 mV
+     - 0.33 mV
+     - 3.78 mV
+   * - Code 12 us after done
+     - +42
+     - +43
+     - +42
+   * - Code change (row ``tracking_code_change``, +2 to +3)
+     - +3
+     - +3
+     - +3
+   * - Output 10 to 12 us after done
+     - 21.2 mV
+     - 18.3 mV
+     - 18.2 mV
+
+The step raises the output by 30 mV at tt, and the loop takes one LSB off
+it 2.5, 6.5 and 10.5 us after done, as the timing table predicts. The run
+at tt is shown below (run P5). In the traces that the track bench writes in
+run S8, each decision kicks the output by up to 3.3 mV (fast) for about
+130 ns, with a net area under 0.1 mV ns. A step that carries into a higher
+bit (39 to 40) switches several code lines at once, and their skew shows as
+a glitch of a few nanoseconds on the code read from the buffered lines and
+on the output.
+
+.. image:: plots/tracking.png
+
+The model runs the same loop edge by edge (``sar.track``), and ``make
+track-forecast`` forecasts it over 2000 parts drawn on the fixed seed from the
+mismatch samples of the ota_mm, cmp and dac_mm benches, with the comparator
+noise of 203 uV rms on every decision (run F1). A part's slew is one mean
+step of its DAC every 4 us, 62.5 nA/us at tt without mismatch and 59.3 to
+64.9 nA/us from the 1st to the 99th percentile of parts, because the bit
+currents of one part move together. A ramp from -10 to +10 uA, or back,
+keeps the output of 99% of parts within 25 mV at every clock edge up to
+62.0 nA/us rising and 62.1 nA/us falling (12 bisection steps). Past a
+part's slew its lag grows for as long as the ramp lasts, so a longer ramp
+brings the figure down towards the slew of the slowest parts.
+
+With the leakage held, the code dithers about the null. The forecast at five
+held leakages is given in the table below (run F1, 2048 clocks after 256 of
+settling).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 18 17 17 16
+
+   * - Leakage
+     - Codes, no mismatch
+     - Parts on two codes
+     - Peak-to-peak, median
+     - Peak-to-peak, 99th percentile
+     - Fundamental, median
+   * - 0
+     - 0 and +1
+     - 88.3%
+     - 4.97 mV
+     - 10.21 mV
+     - 125 kHz
+   * - +5.3 uA
+     - +21 and +22
+     - 90.3%
+     - 4.97 mV
+     - 10.13 mV
+     - 125 kHz
+   * - -5.3 uA
+     - -22 and -21
+     - 89.1%
+     - 4.96 mV
+     - 10.17 mV
+     - 125 kHz
+   * - +10 uA
+     - +40 and +41
+     - 89.7%
+     - 4.97 mV
+     - 10.20 mV
+     - 125 kHz
+   * - -10 uA
+     - -40 and -39
+     - 88.1%
+     - 4.98 mV
+     - 10.26 mV
+     - 125 kHz
+
+Most parts alternate between two codes, one step every 4 us. The other 10
+to 12% visit more than two codes, because one of their codes leaves the output
+within the comparator's noise of its threshold, where the votes split at
+random. Their output then moves by about 10 mV peak to peak, and the code
+changes less often (158 kHz at the 1st percentile of the change rate, against
+250 kHz).
+
+A loop with one comparator and a step of one LSB dithers between the two
+codes either side of the null, which puts a square wave of one step (5 mV)
+at up to 125 kHz on the output, inside the reader's channel. The reader's own
+commands move the leakage too, because ASK modulates the carrier that leaks.
+A low pulse of up to 13 us at a Tari of 25 us gives six votes of one sign,
+and so three steps. The reader must therefore raise track only on unmodulated
+carrier while no tag replies, that is on the settling carrier before the
+first command and in the gaps between a tag's reply and the next command,
+and lower it before it modulates or listens.
 
 8. Model of errors and noise
 ============================
@@ -843,20 +1018,53 @@ and final codes that ``make cases`` writes to ``tests/cases/logic_cases.txt``.
 Its comparator resolves only on a rising clk while cmp_en is high, drives cmp
 5 ns later and starts unknown. The 258 test currents sit a third of an LSB
 either side of every code boundary and past both full-scale ends, and the
-cases cycle through the orders of en and rst_n. Run S7, on the case file
-written from the parameters of run P2, which carry the extracted comparator's
-offset of -0.137 mV, gave 309 calibrations and 0 failures.
+cases cycle through the orders of en and rst_n, with track low.
+
+The 43 tracking cases run the search with track high and then the loop, with
+the leakage ramping from done. The model's own loop (``sar.track``) gives
+every change of the code after done, its clock edge and its value, and the
+testbench compares them one by one. The tracking cases are given in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Cases
+     - Stimulus
+   * - Ramps, 6
+     - +/-10, +/-40 and +/-100 nA/us from -/+3 uA, across zero to full
+       scale and on for 8 decisions at +63 or -63
+   * - Drifts, 2
+     - +/-2 nA/us from zero for 4000 clocks
+   * - track dropped, 24
+     - low for 1, 3 and 9 clocks from each of the 8 phases of the
+       decision cycle, ramp of +100 nA/us
+   * - en dropped, 8
+     - en low in the low phase after each of the 8 phases, then a second
+       search that must give the first code
+   * - Held leakage, 3
+     - 0 and +/-5.3 uA for 400 clocks, where the code dithers
+
+Two monitors run through every case. cmp_en may be high on a rising edge
+after done only if track was high on the edge two before it, and every
+change of the code after done must come on a rising edge and move the signed
+code by exactly one. Run S8, on the case file written from the parameters of
+run F1, which carry the extracted comparator's offset of -0.137 mV, gave 317
+calibrations, 43 tracking cases and 0 failures.
 
 The reset test (``tb/thule_null_cal_reset_tb.sv``, bench ``reset``) starts in
-Icarus from unknown state, releases reset in both orders of en and rst_n and
-runs a whole calibration each time. Run S7 found no unknown output, no unknown
-state register after the first clock edge and done at 60 clocks.
+Icarus from unknown state, with rst_n, en and track unknown, and releases
+reset in both orders of en and rst_n, once with track low and once with track
+high, running a whole calibration each time. Run S8 found no unknown output,
+no unknown state register after the first clock edge and done at 60 clocks
+in all four releases.
 
 The stock OpenROAD flow (``flow/run.sh``) takes the state machine through
 sky130_fd_sc_hd with CORNERS = slow fast, on the Liberty files ss at 1.60 V
 and -40 C and ff at 1.95 V and -40 C, the nearest in the kit to the
-specification's corners, and a 5% derate. It gives 176 cells (20 registers)
-on a die of 76.6 x 76.6 um. Each corner is then timed alone on the routed
+specification's corners, and a 5% derate. It gives 214 cells (28 registers)
+on a die of 95.4 x 95.4 um. Each corner is then timed alone on the routed
 design with parasitics extracted by the kit's RC rules. The flow's ``make
 lvs`` is not used, because the platform's KLayout LVS deck never connects the
 pin shapes that carry the port labels, so the comparison fails on a correct
@@ -965,13 +1173,13 @@ The core is shown below, then the comparator, the bias tree and the DAC
 11. Planted faults
 ==================
 
-The configurations hold five planted faults, each a patch under
+The configurations hold six planted faults, each a patch under
 ``tests/faults/`` that sign-off applies to a copy. Every analog block is
 drawn, so a slip in a schematic alone would fail LVS and reach no bench. Each
 circuit fault therefore patches the same slip into the schematic and into the
 layout script, the copy is rebuilt by ``make netlist layout``, LVS passes, and
 the extracted block carries the slip to its row. The faults are given in the
-table below, and runs S7 and T5 caught all five.
+table below, and the CI run of S8 caught all six.
 
 .. list-table::
    :header-rows: 1
@@ -995,6 +1203,10 @@ table below, and runs S7 and T5 caught all five.
    * - cal_cmp_en_rising_edge
      - cmp_en launched on the rising edge of clk
      - logic_bench
+   * - track_vote_inverted
+     - tracking vote taken with the sign inverted, so the loop steps away
+       from the null
+     - logic_bench
    * - layout_rf_segment_swapped
      - one Rf segment drawn on the wrong side
      - LVS of tia_core (run T5)
@@ -1010,17 +1222,27 @@ The figures of this datasheet come from the runs below.
 
    * - Run
      - Command
+   * - S8
+     - ``signoff run signoff/thule_null.toml`` in CI on a clean clone of
+       commit c990767, with the tracking mode. It printed every figure of
+       S7 again, apart from the flow's slacks, the standby current (now
+       with the tracking loop running when en falls) and the new tracking
+       row
    * - S7
      - ``signoff run signoff/thule_null.toml`` in CI on a clean clone of
        commit 28907d8
    * - T5
-     - ``signoff run signoff/tia_core.toml`` in the same CI run
+     - ``signoff run signoff/tia_core.toml`` in the CI run of S7, printed
+       again in the CI run of S8
    * - D1
-     - ``signoff run signoff/tia_dac.toml`` in the same CI run
+     - ``signoff run signoff/tia_dac.toml`` in the CI run of S7, printed
+       again in the CI run of S8
    * - K3
-     - ``signoff run signoff/tia_comparator.toml`` in the same CI run
+     - ``signoff run signoff/tia_comparator.toml`` in the CI run of S7,
+       printed again in the CI run of S8
    * - B3
-     - ``signoff run signoff/tia_bias.toml`` in the same CI run
+     - ``signoff run signoff/tia_bias.toml`` in the CI run of S7, printed
+       again in the CI run of S8
    * - S6
      - ``signoff run signoff/thule_null.toml`` in CI on a clean clone of
        commit 93662b4, with the DAC schematic
@@ -1030,6 +1252,12 @@ The figures of this datasheet come from the runs below.
    * - P4
      - ``make plots``, which runs ``make forecast`` and the ac, stab and
        cal benches, on commit 28907d8
+   * - P5
+     - ``make plots`` on commit 70677ef, which added the track bench's run
+       at tt and printed the forecasts of P4 again
+   * - F1
+     - ``make track-forecast`` on commit 3f5deb0, whose model parameters
+       also write the logic bench's case file (``make cases``)
    * - M4
      - ``make cal-mismatch`` on commit 28907d8
    * - R1

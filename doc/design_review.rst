@@ -236,8 +236,8 @@ standby current and to add a tracking mode was reviewed in the same way, and
 the built circuit was read and simulated at tt, slow and fast as a review
 does. The table below keeps each finding with the run or row that covers it.
 Runs S5, T3, K1 and B1 are named in the README's results. DR-25 and the
-DAC's part of DR-22 were built with the drawn DAC (run S7). DR-21 waits for
-the tracking mode and is not built yet.
+DAC's part of DR-22 were built with the drawn DAC (run S7), and DR-21 with the
+tracking mode (run S8).
 
 .. list-table::
    :header-rows: 1
@@ -261,11 +261,16 @@ the tracking mode and is not built yet.
      - Rows ``standby_current`` (tt, slow) and ``standby_current_fast``
        (standby bench, run S5).
    * - DR-21
-     - A tracking check that reads the output passes with a dead loop.
+     - A tracking check that reads the output passes with a dead loop: at
+       fast a +1.5 uA step is 26.5 mV, and a residual of -4.4 mV leaves
+       the output inside 25 mV with no step at all.
      - serious
-     - The tracking deck's figure is the signed code change 12 us after
-       done, at +10 uA with a +1.5 uA step.
-     - Not built yet (tracking mode).
+     - The track bench runs at +10 uA, whose residual has the step's
+       polarity, and its figure is the signed code 12 us after done less
+       the code at done, so a dead or reversed loop prints 0 or less.
+     - Row ``tracking_code_change`` (track bench, at least +2 and at most
+       +3, every corner, run S8). The logic bench's tracking cases and the
+       planted fault ``track_vote_inverted`` cover the loop's logic.
    * - DR-22
      - Benches that probe devices by name lose them once a leaf is drawn,
        because the extraction renumbers devices.
@@ -286,8 +291,9 @@ the tracking mode and is not built yet.
      - The first calibration with the comparator, the bias tree and the
        buffers extracted was timed, and each bench's minutes leave room
        for a host three times slower. With the DAC drawn as well, the
-       whole-circuit transients use the KLU solver.
-     - CI time in the README (runs S5 and S7).
+       whole-circuit transients use the KLU solver, the tracking deck
+       too, which spans 29.5 us.
+     - CI time in the README (runs S5, S7 and S8).
    * - DR-24
      - An A B B A comparator row cannot mirror its routes, which gives
        about 10 mV of offset.
@@ -340,8 +346,10 @@ tree's output copies are PMOS, interdigitated with the diodes M3 and M4 that
 they mirror (run B1). clk_gated is labelled on metal in the comparator's top
 cell, and the calibration bench probes it on the extracted block (run S5).
 bias_output_error holds each output at 0.4 V and at 1.1 V (run B1). The DAC's
-device type and dummies, and the synchronizer of track and the times at which
-the reader may track, wait for the DAC and the tracking mode.
+units are nfet_01v8_lvt and its dummy strips tie their inner nodes to vss
+(run D1). track passes a two-flop synchronizer of its own (row
+``logic_bench``, run S8), and the datasheet's section on tracking states that
+the reader raises track only on unmodulated carrier while no tag replies.
 
 5. Findings on the DAC at the nulling code, the reference input and the macro
 =============================================================================

@@ -529,3 +529,34 @@ configuration that names only that part, and the joined block with
        as the calibration deck does (settle times within 0.5 ns), and the
        model bench runs its calibration beside its block decks. CI then took
        23 min 1 s (run S7).
+
+8. Tracking mode
+================
+
+The failures below were met while the tracking mode was added to the state
+machine and its testbenches, in Icarus runs of the logic bench and the reset
+test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 30 26
+
+   * - Block
+     - Symptom
+     - Cause
+     - Fix
+   * - logic bench
+     - The first run with the tracking cases never ended, and
+       ``run_bench.py`` stopped it at its 600 s limit.
+     - The case that drops en while tracking waited Period/2 + 5 ns less
+       the case's phase offset to reach the low phase of clk. Offsets past
+       130 ns gave a negative delay, which Icarus takes as a very long one.
+     - The wait is taken only when the offset lies in the high phase; a
+       later offset is already in the low phase.
+   * - logic bench
+     - 7 changes of cmp_en while clk was high, in the tracking cases only.
+     - Each case ended with the loop still running, and the next case
+       asserted reset at its own phase offset, sometimes in a high phase
+       with cmp_en high, where the reset clears cmp_en at once.
+     - Each tracking case first lowers track and waits three clocks, so no
+       decision is in flight when the reset is asserted.

@@ -53,35 +53,53 @@ The analog top `thule_null` (`spice/thule_null.spice`) has the ports below.
 
 The differential input current iin = i(inp) - i(inm) gives
 v(outp) - v(outm) = +20 kOhm x iin. The DAC adds -(2 x sign - 1) x magnitude x 0.25 uA
-to iin. The state machine `thule_null_cal` takes the sign from the untrimmed
-output, then sets magnitude bits 5 to 0 in turn and keeps each one while the
-comparator still agrees with the sign. Its reset is rst_n AND en, released
-through a two-flop synchronizer, and done rises 60 clocks (15 us) after the
-release. done reaches the DAC through a sky130_fd_sc_hd__buf_2, as the code
-does, and en low clears it, so the filter's bypass closes whenever the IP is
-disabled.
+to iin. The state machine `thule_null_cal` (`rtl/thule_null_cal.sv`) has the
+ports below.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | 4 MHz clock |
+| rst_n | input | reset, active low |
+| en | input | enable, low holds the state machine in reset |
+| cmp | input | comparator decision |
+| track | input | high after done lets the code follow the leakage |
+| code[6:0] | output | DAC code, sign and magnitude |
+| cmp_en | output | comparator clock enable, launched on the falling edge of clk |
+| done | output | high once the trim is set |
+
+It takes the sign from the untrimmed output, then sets magnitude bits 5 to 0
+in turn and keeps each one while the comparator still agrees with the sign.
+Its reset is rst_n AND en, released through a two-flop synchronizer, and done
+rises 60 clocks (15 us) after the release. done reaches the DAC through a
+sky130_fd_sc_hd__buf_2, as the code does, and en low clears it, so the
+filter's bypass closes whenever the IP is disabled. While track is high after
+done, the state machine takes one comparator decision every 8 clocks and steps
+the signed code by one after two decisions the same way, so the code follows a
+leakage that drifts by up to 62.5 nA/us. track passes two flops of its own.
+The reader raises it only on unmodulated carrier while no tag replies, because
+the loop dithers by one step (5 mV) at up to 125 kHz and a command's ASK pulse
+would move the code (datasheet section 7.1).
 
 ## 3. Results
 
 Every figure below was printed by one CI run of 2026-12-21 on a clean clone
-of commit 28907d8, which took 23 min 1 s in all on the 8 cores of this host
-(2.0 GHz). Run S7 is its `signoff run signoff/thule_null.toml`, whose spec
-check took 796 s and fault check 468 s, and runs T5, K3, B3 and D1 its
-sign-off of tia_core, tia_comparator, tia_bias and tia_dac. All five ended
-SIGNOFF PASS with `signoff/pending` empty. Two later CI runs, on commits
-a637729 and 75a7b07, which change only documents and the layout scripts'
-helpers (the drawn geometry was checked equal), printed the same figures and
-took 25 min 7 s and 28 min 43 s. In the last of them every simulation ran
-about 37% slower than in S7, because the speed of this host varies from run
-to run. The datasheet, "thule-null
-datasheet", gives the same figures with the model's forecasts and the main
-curves. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors
+of commit c990767, which took 25 min 13 s in all on the 8 cores of this host
+(2.0 GHz). Run S8 is its `signoff run signoff/thule_null.toml`, whose spec
+check took 742 s and fault check 661 s. The same run signed off tia_core,
+tia_comparator, tia_bias and tia_dac with exactly the figures of runs T5, K3,
+B3 and D1 (CI of commit 28907d8, the run of S7). All five ended SIGNOFF PASS
+with `signoff/pending` empty. S8 printed every figure of S7 again, apart from
+the new tracking row, the flow's slacks and the standby current, which is now
+taken with the tracking loop running when en falls. The speed of this host
+varies from run to run: the same work took 17 min 45 s to 28 min 43 s in the
+CI runs of the drawn DAC. The datasheet, "thule-null datasheet", gives the
+same figures with the model's forecasts and the main curves. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors
 and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors
 low). Calibration rows give the worst of the test currents -10, 0 and +10 uA
 at each corner.
 
 The source column gives each figure's netlist as signoff prints it. In every
-whole-circuit run of S7 the four analog blocks (the core, the DAC, the
+whole-circuit run of S8 the four analog blocks (the core, the DAC, the
 comparator and the bias tree) and the sky130_fd_sc_hd__buf_2 buffers of the
 logic outputs are their layouts extracted for capacitance, which signoff
 prints as "configured", and its notes name no block as simulated without an
@@ -103,11 +121,11 @@ configuration.
 | Supply gain at 1 MHz, 20 mismatch samples | at most -30 dB | -58.9 (worst) | | | configured |
 | THD, 1 Vpp at 200 kHz (stretch) | at most -50 dB | -98.6 | | | configured |
 | Model code less transistor code, five test currents | within +/-1 LSB | 0, and +1 at +10 uA | | | model and configured |
-| Logic bench failures, 309 calibrations | 0 | 0 | | | Icarus |
-| Unknown outputs after reset | 0 | 0 | | | Icarus |
+| Logic bench failures, 317 calibrations and 43 tracking cases | 0 | 0 | | | Icarus |
+| Unknown outputs after reset, track low and high | 0 | 0 | | | Icarus |
 | Routing, antenna and DRC violations of the flow | 0 | 0 | | | OpenROAD flow |
 | Setup slack with recovery, 5% derate | at least 0 ns | | 116.8 ns | 118.6 ns | routed, slow and fast Liberty |
-| Hold slack with removal, 5% derate | at least 0 ns | | 0.60 ns | 0.107 ns | routed, slow and fast Liberty |
+| Hold slack with removal, 5% derate | at least 0 ns | | 0.60 ns | 0.109 ns | routed, slow and fast Liberty |
 | Core transimpedance, lowest (run T5) | at least 84 dBOhm | 85.78 | 86.48 | 84.81 | layout |
 | DAC full scale, both signs (run D1) | 15.0 to 16.5 uA | 15.749 | 15.749 | 15.748 | layout |
 | Comparator decision, +1 and -1 mV (run K3) | at most 100 ns | 3.29 ns | 4.29 ns | 2.75 ns | layout |
@@ -119,9 +137,9 @@ current lies 0.03 LSB from that code boundary, where the output is within
 (cmp bench) decides the model's last step. The other four test currents agree
 exactly.
 
-The project's own rows in run S7 check the design-review findings, the
-budgets of the plan, the standby current, the block mismatch and the DAC at
-the code that nulls the leakage. The headroom rows read device parameters by
+The project's own rows in run S8 check the design-review findings, the
+budgets of the plan, the tracking loop, the standby current, the block
+mismatch and the DAC at the code that nulls the leakage. The headroom rows read device parameters by
 name, which the extraction renumbers, so their benches place schematics whose
 operating point the capacitance-only extraction leaves unchanged: the headroom
 bench the schematic OTA and CMFB, the bias bench the bias tree under the name
@@ -132,12 +150,13 @@ and places the extracted DAC.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
+| Tracking, signed code 12 us after done less the code at done, +10 uA and +1.5 uA 1.2 us after done | +2 to +3 | +3 | +3 | +3 | configured |
 | Input noise at 500 kHz, magnitude 40 against +10 and -10 uA, done high | at most 3 pA/rtHz | 2.14 | 1.81 | 2.47 | configured |
 | Supply gain at 1 MHz, magnitude 40, sign 1 and sign 0 | at most -40 dB | -62.0 | -62.2 | -62.3 | configured |
 | Supply gain at 1 MHz, magnitude 63, sign 1 and sign 0 | at most -40 dB | -56.1 | -58.4 | -56.8 | configured |
 | Output drift 4 to 5 us after done, against 0.2 to 1.2 us, every test current | within +/-1 mV | 0.004 | 0.003 | 0.006 | configured |
 | DAC current step when done rises, magnitude 63 | at most 25 nA | 1.50 | 1.45 | 2.43 | configured |
-| Standby current into vdd, en low after a calibration | at most 1 uA (tt, slow), 5 uA (fast) | 0.024 uA | 0.018 uA | 0.61 uA | configured |
+| Standby current into vdd, en low after a calibration, tracking loop running | at most 1 uA (tt, slow), 5 uA (fast) | 0.024 uA | 0.018 uA | 0.61 uA | configured |
 | Offset after trim, reset 15 us before enable, +10 uA | within +/-25 mV | 4.88 mV | | | configured |
 | Done, reset 15 us before enable | at most 20 us | 15.5 us | | | configured |
 | CM loop phase margin | at least 50 deg | 72.4 | 80.2 | 65.4 | configured |
@@ -174,6 +193,15 @@ With the bit 0 to 2 switches widened to 2, 3 and 5 um, the largest drop at
 slow with the inputs at 0.90 V is 44.4 mV (run S7). A copy of the deck that
 printed each bit put it on bit 3, which was not widened.
 
+The track bench holds track high from the start and steps the leakage by
++1.5 uA 1.2 us after done. In the 12 us after done the code moves from +39 to
++42 at tt and fast and from +40 to +43 at slow, one step every 4 us (run S8).
+Each decision kicks the output by up to 3.3 mV for about 130 ns. The model
+forecasts that 99% of parts follow a leakage ramp of 62.0 nA/us within 25 mV,
+and that with the leakage held the code dithers by one step (5 mV) at
+125 kHz (run F1 of `make track-forecast`, datasheet section 7.1). The
+standby bench also holds track high, so en falls while the loop runs.
+
 With en low the bias tree pulls ib_ota, ib_cmfb and ib_dac to vss, the OTA
 holds its second-stage gates at vdd, and the cleared done closes the filter's
 bypass, through which the DAC's own pull-down takes both gate lines to vss
@@ -190,12 +218,13 @@ against 167 to 183 s with the DAC schematic in run S6. The whole-circuit
 transients use ngspice's KLU solver, which ran a calibration 26% faster than
 the default solver with the same figures (two `signoff sim` runs of the cal
 bench at tt and +10 uA side by side, with and without the option), and the model bench runs its
-calibration beside its block decks. In run S7 each calibration run took
-167 to 226 s from the time its deck was written to the last line of its log
-(232 s for the 38 us run with reset first), each standby run 160 to 169 s,
-each model bench run 171 to 214 s with its block decks, and the flow bench
-208 s. Each bench's minutes (20 for the calibration and standby decks, 30
-for the model and the flow) leave room for a host three times slower. Without
+calibration beside its block decks. In run S8 each calibration run took
+133 to 182 s from the time its deck was written to the last line of its log
+(190 s for the 38 us run with reset first), each 29.5 us tracking run 199 to
+206 s, each standby run 158 to 164 s, each model bench run 148 to 170 s with
+its block decks, and the flow bench 220 s. Each bench's minutes (20 for the
+calibration and standby decks, 25 for the tracking deck, 30 for the model and
+the flow) leave room for a host three times slower. Without
 mismatch the supply gain of the plain corners is set only by the small
 asymmetry of the drawn blocks, so the mismatch row is the real figure.
 
@@ -211,15 +240,16 @@ ports, 2195 um2 (69.4 x 31.6 um) and 362 fF. The DAC's 63 magnitude units and
 placed about the centre of the array in both directions, as the bit map in the
 datasheet shows.
 
-All five planted faults were caught in the same CI run: the OTA copy of the
+All six planted faults were caught in the same CI run: the OTA copy of the
 bias mirror at a tenth (patched into the schematic and the layout of
-tia_bias) by the noise row of run S7 at 5.03 pA/rtHz, the gate of the
+tia_bias) by the noise row of run S8 at 5.03 pA/rtHz, the gate of the
 DAC's bypass NMOS on done instead of done_n (in both views of tia_dac) by the
 noise row at the nulling code at 3.46 pA/rtHz (fast), the comparator
 output taken ahead of its SR latch (in both views of tia_comparator) by
 model_agreement at -102 to -23 LSB, cmp_en launched on the rising edge by the
-logic bench with 5002 failures, and a swapped Rf segment by the LVS of
-run T5. The layouts are shown below (generated by `make layout-png`).
+logic bench with 15360 failures, the tracking vote's sign inverted by the
+logic bench's 43 tracking cases, and a swapped Rf segment by the LVS in the
+sign-off of tia_core. The layouts are shown below (generated by `make layout-png`).
 
 ![tia_core layout](doc/tia_core_layout.png)
 
@@ -240,8 +270,9 @@ and the noise at the nulling code at typical, and forecasts the trim yield and
 the sensitivity over 10^4 drawn parts, `make noise-record` tabulates the input
 noise against the nulled leakage, `make cases` writes the logic bench's case
 file from the model, `make cal-mismatch` runs the whole-circuit calibration on
-8 mismatch samples beside the model's spread, and `make plots` draws the
-datasheet's curves.
+8 mismatch samples beside the model's spread, `make track-forecast` forecasts
+the steepest leakage ramp that the tracking loop follows and its dither over
+drawn parts, and `make plots` draws the datasheet's curves.
 
 ## 4. Use
 
