@@ -12,7 +12,6 @@ module thule_null_cal_tb;
   localparam int  DoneClocks    = 60;
   localparam int  Decisions     = 7;
   localparam int  MarginClocks  = 8;
-  localparam int  TrackPeriod   = 8;
 
   // --------------------------------------------------------------------------
   // Device under test
