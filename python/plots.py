@@ -93,32 +93,29 @@ def loop_gain(stab_run, out):
     save(figure, out / "loop_gain.png", stab_run)
 
 
+def output_and_code(time, output, code, xlabel, path, source):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.0, 4.6), sharex=True)
+    top.plot(time, 1e3 * output, linewidth=0.8)
+    top.set(ylabel="Output (mV)")
+    bottom.step(time, code, where="post", linewidth=0.8)
+    bottom.set(xlabel=xlabel, ylabel="Signed code")
+    for axis in (top, bottom):
+        axis.grid(True, linewidth=0.3)
+    save(figure, path, source)
+
+
 def calibration(cal_run, out):
     data = load(Path(cal_run, "spec", "cal", "tt_iin_10u", "cal_trace.txt"), 4)
-    time = 1e6 * data[:, 0]
-    figure, (output, code) = plt.subplots(2, 1, figsize=(6.0, 4.6), sharex=True)
-    output.plot(time, 1e3 * data[:, 1], linewidth=0.8)
-    output.set(ylabel="Output (mV)")
-    code.step(time, data[:, 2], where="post", linewidth=0.8)
-    code.set(xlabel="Time (us)", ylabel="Signed code")
-    for axis in (output, code):
-        axis.grid(True, linewidth=0.3)
-    save(figure, out / "calibration.png", cal_run)
+    output_and_code(1e6 * data[:, 0], data[:, 1], data[:, 2], "Time (us)",
+                    out / "calibration.png", cal_run)
 
 
 def tracking(track_run, out):
     data = load(Path(track_run, "spec", "track", "tt", "track_trace.txt"), 5)
     done = data[np.argmax(data[:, 3] > 0.9), 0]
     shown = data[:, 0] > done - 2e-6
-    time = 1e6 * (data[shown, 0] - done)
-    figure, (output, code) = plt.subplots(2, 1, figsize=(6.0, 4.6), sharex=True)
-    output.plot(time, 1e3 * data[shown, 1], linewidth=0.8)
-    output.set(ylabel="Output (mV)")
-    code.step(time, data[shown, 2], where="post", linewidth=0.8)
-    code.set(xlabel="Time from done (us)", ylabel="Signed code")
-    for axis in (output, code):
-        axis.grid(True, linewidth=0.3)
-    save(figure, out / "tracking.png", track_run)
+    output_and_code(1e6 * (data[shown, 0] - done), data[shown, 1], data[shown, 2],
+                    "Time from done (us)", out / "tracking.png", track_run)
 
 
 def residual(forecast, out):
